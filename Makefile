@@ -1,0 +1,52 @@
+# Mysplin build
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+BUILD := build
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all netlist rtl test check demo clean
+
+all: netlist rtl
+
+netlist: $(NETLISTS)
+
+rtl: $(BUILD)/rtl/mysplin_cosim.vvp
+
+# Compile the controller for d_cosim
+$(BUILD)/rtl/mysplin_cosim.vvp: rtl/mysplin_cosim.sv rtl/mysplin_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# Netlist each leaf as a subcircuit; HOME/.xschem must exist or xschem can exit 1 with no netlist
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(@D)) -N $(notdir $@) $< > $(@D)/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; cat $(@D)/$*.log; exit 1; }
+
+# Regenerate the leaf schematics and symbols from their scripts
+.PHONY: schematics
+schematics:
+	@for script in xschem/generate_*.py; do echo "python3 $$script"; python3 $$script || exit 1; done
+
+# Measurement tests
+test:
+	python3 -m pytest -q tests
+
+# Tests, then the whole sign-off of every configuration, then the open items
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: all test
+	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; \
+	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# One typical conversion in each end segment of map 8/28/56
+demo: all
+	signoff sim signoff/mysplin.toml convert --corner tt
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,27 @@
+Mysplin three DC inputs in linear mode
+
+* Inputs near the bottom, the middle and the top of the range
+.param trim=32 tclock=0.5u tramp=1u rampstart=1 map1=16 map2=32 map3=48 map1b=16 map2b=32 map3b=48 mapchange=1
+.param x1=-0.6563 x2=0.0063 x3=0.7063 x4=0.7063 x5=0.7063 x6=0.7063 x7=0.7063 x8=0.7063
+.include $ROOT/spice/mysplin.sp
+.include $ROOT/spice/core.sp
+.include $ROOT/spice/driver.sp
+.include $ROOT/benches/converter_fixture.sp
+
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src vdd 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xp) v(xn) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.rst)
++ v(bp1_5) v(bp1_4) v(bp1_3) v(bp1_2) v(bp1_1) v(bp1_0) v(bp2_5) v(bp2_4) v(bp2_3) v(bp2_2) v(bp2_1) v(bp2_0)
++ v(bp3_5) v(bp3_4) v(bp3_3) v(bp3_2) v(bp3_1) v(bp3_0)
+tran 5n 51u
+wrdata converter_wave.txt v(xp) v(xn) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.rst)
++ v(bp1_5) v(bp1_4) v(bp1_3) v(bp1_2) v(bp1_1) v(bp1_0) v(bp2_5) v(bp2_4) v(bp2_3) v(bp2_2) v(bp2_1) v(bp2_0)
++ v(bp3_5) v(bp3_4) v(bp3_3) v(bp3_2) v(bp3_1) v(bp3_0)
+rusage totalcputime
+.endc
+.end

@@ -1,0 +1,143 @@
+"""Trim search tests."""
+import pytest
+
+from mysplin import trim
+
+
+def comparator(offset):
+    return lambda level: level > offset
+
+
+# bisection on a flip
+
+@pytest.mark.parametrize("offset", [3.1e-3, -7.3e-3, 0.4e-3])
+def test_bisect_finds_known_offset(offset):
+    print(f"bisect, offset {offset * 1e3:+.1f} mV")
+    found = trim.bisect(comparator(offset), -64e-3, 64e-3, 14)
+    assert found == pytest.approx(offset, abs=128e-3 / 2 ** 14)
+
+
+def test_bisect_sign_is_kept():
+    assert trim.bisect(comparator(5e-3), -10e-3, 10e-3, 12) > 4.9e-3
+    assert trim.bisect(comparator(-5e-3), -10e-3, 10e-3, 12) < -4.9e-3
+
+
+def test_bisect_rejects_flip_outside_interval():
+    with pytest.raises(ValueError):
+        trim.bisect(comparator(20e-3), -10e-3, 10e-3, 8)
+
+
+def test_bisect_rejects_empty_interval():
+    with pytest.raises(ValueError):
+        trim.bisect(comparator(0), 1e-3, 1e-3, 8)
+
+
+def test_flip_point_between_last_low_and_first_high():
+    trials = [(0.0, True), (-4e-3, False), (-2e-3, True), (-3e-3, False)]
+    assert trim.flip_point(trials) == pytest.approx(-2.5e-3)
+
+
+def test_flip_point_order_does_not_matter():
+    trials = [(-3e-3, False), (-2e-3, True), (-4e-3, False), (0.0, True)]
+    assert trim.flip_point(trials) == pytest.approx(-2.5e-3)
+
+
+def test_flip_point_rejects_non_monotonic():
+    with pytest.raises(ValueError):
+        trim.flip_point([(1e-3, False), (0.0, True), (2e-3, True)])
+
+
+def test_flip_point_rejects_one_sided():
+    with pytest.raises(ValueError):
+        trim.flip_point([(1e-3, False), (2e-3, False)])
+
+
+# best code
+
+def test_best_code_picks_smallest_residual_either_order():
+    print("best code, residuals in both orders")
+    assert trim.best_code({31: 0.9e-3, 32: -0.3e-3, 33: -1.1e-3}) == 32
+    assert trim.best_code({33: -1.1e-3, 32: -0.3e-3, 31: 0.9e-3}) == 32
+    assert trim.best_code({40: -0.2e-3, 39: 0.5e-3}) == 40
+    assert trim.best_code({39: 0.5e-3, 40: -0.2e-3}) == 40
+
+
+def test_best_code_uses_magnitude_not_sign():
+    assert trim.best_code({20: -0.1e-3, 21: 0.6e-3}) == 20
+    assert trim.best_code({20: 0.6e-3, 21: -0.1e-3}) == 21
+
+
+def test_best_code_tie_goes_towards_32():
+    assert trim.best_code({30: 0.5e-3, 31: -0.5e-3}) == 31
+    assert trim.best_code({34: 0.5e-3, 33: -0.5e-3}) == 33
+
+
+def test_best_code_rejects_empty():
+    with pytest.raises(ValueError):
+        trim.best_code({})
+
+
+def test_predict_code_direction_and_scale():
+    # a positive flip needs a larger code, since a larger code lowers the flip point
+    assert trim.predict_code(32, 8e-3, 1.6e-3) == 37
+    assert trim.predict_code(32, -8e-3, 1.6e-3) == 27
+    assert trim.predict_code(32, 8e-3, 0.8e-3) == 42
+    assert trim.predict_code(60, 20e-3, 1.6e-3) == 63
+    assert trim.predict_code(2, -20e-3, 1.6e-3) == 0
+    with pytest.raises(ValueError):
+        trim.predict_code(32, 1e-3, -1.6e-3)
+
+
+def test_check_bracketed_accepts_sign_change():
+    trim.check_bracketed({35: 0.4e-3, 36: -1.2e-3}, 35)
+    trim.check_bracketed({63: 3e-3}, 63)
+
+
+def test_check_bracketed_rejects_untested_neighbour():
+    with pytest.raises(ValueError):
+        trim.check_bracketed({35: 0.4e-3, 34: 2.0e-3}, 35)
+
+
+def test_check_bracketed_rejects_same_sign_neighbour():
+    with pytest.raises(ValueError):
+        trim.check_bracketed({35: 0.4e-3, 36: 0.9e-3}, 35)
+
+
+# simulator output
+
+LOG = """
+Circuit: comparator offset
+trial 32 0 1.80002
+trial 32 -0.032 -5.68e-05
+trial 32 -0.016 1.79
+trial 31 0.004 1.80001
+trial 31 0.002 -1.2e-05
+search done
+"""
+
+
+def test_parse_trials_groups_by_code():
+    print("parse trials")
+    groups = trim.parse_trials(LOG, 0.9)
+    assert sorted(groups) == [31, 32]
+    assert groups[32] == [(0.0, True), (-0.032, False), (-0.016, True)]
+    assert trim.flip_point(groups[32]) == pytest.approx(-0.024)
+    assert trim.flip_point(groups[31]) == pytest.approx(0.003)
+
+
+def test_parse_trials_uses_threshold():
+    groups = trim.parse_trials("trial 32 0.001 1.0\ntrial 32 -0.001 0.8\n", 0.9)
+    assert groups[32] == [(0.001, True), (-0.001, False)]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "no trials here\n",
+    "trial 32 0.001\n",
+    "trial 32 abc 1.8\n",
+    "trial 64 0.001 1.8\n",
+    "trial 31.5 0.001 1.8\n",
+])
+def test_parse_trials_rejects_missing_or_garbled(text):
+    with pytest.raises(ValueError):
+        trim.parse_trials(text, 0.9)

@@ -1,0 +1,88 @@
+# Mysplin
+
+Mysplin is a 7-bit piecewise-linear SAR ADC macro for SKY130 microcontrollers that record ECG and other biosignals. It converts a differential input of ±0.8 V at 62.5 kS/s from a 1 MHz clock, and three 6-bit breakpoint pins place its resolution where the signal needs it: a segment of 8 units resolves 6.25 mV steps, while linear mode (breakpoints 16, 32 and 48) has 12.5 mV steps. The code is a 2-bit segment and a 5-bit fine word. The analog core shares its 1.8 V supply with the processor's logic.
+
+Two thermometer-coded capacitor DACs of 64 units, each followed by a unity-gain reference buffer, set the low and high ends of the selected segment (the VREFL and VREFH buses). A binary fine CDAC then searches within the segment. Inputs below the first breakpoint or above the last use the bench references themselves, so neither buffer works near a rail.
+
+```
+VINP/VINN -- 100 ohm --> driver (ota + gainnet, gain -1) --> finedac P/N --> comparator --> controller
+                                                      ^ VREFH bus   ^ VREFL bus                    |
+VREFP/VREFN/VCM --> thermdac H --> refbuf H ----------+             |                              |
+                    thermdac L --> refbuf L ------------------------+                              |
+bias --> currents to ota, refbuf H/L, comparator                                                   |
+controller --> sky130_fd_sc_hd drivers --> every switch <-------------------------------------------+
+```
+
+## Results
+
+Every figure below comes from the schematic with estimated wire loads, simulated in ngspice by `signoff sim signoff/mysplin.toml BENCH --corner CORNER`. No block is drawn yet, so no figure comes from an extracted layout, and the real-number model does not exist yet.
+
+| Figure | Value | Limit | Bench | Corner |
+|---|---|---|---|---|
+| Code error, record of 8 conversions with a map change | see below | ±1 LSB | record | tt |
+| Code error, both end segments of map 8/28/56 | 0, 0 LSB | ±1 LSB | convert | tt |
+| Total power, references and controller estimate included | 196 uW | 350 uW | power | tt |
+| Driver differential phase margin | 74.8 deg | 60 deg | ota_loop | tt |
+| Driver common-mode phase margin | 71.8 deg | 55 deg | ota_loop | tt |
+| Driver settling to 1 mV of a 1.6 V step | 427 ns | 1000 ns | ota_step | tt |
+| Driver PSRR at 100 kHz, worst of 20 samples | 70.9 dB | 50 dB | ota_psrr | tt |
+| Reference buffer phase margin, worst of 0.6, 0.9 and 1.2 V | 73.3 deg | 60 deg | refbuf_loop | tt |
+
+The whole table at every corner, with the rows still open, is printed by `make check` and written to `build/signoff/mysplin/`.
+
+## Quick start
+
+On a fresh machine with the tools below, run one demonstration conversion in each end segment at the typical corner (about four minutes):
+
+```
+make demo
+```
+
+Run the tests and the whole sign-off, which is what CI runs:
+
+```
+make check
+```
+
+`.ci/run` installs the Python packages of `requirements.txt` and any missing Debian tool, then calls `make check`.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| signoff | The project's sign-off command. It runs every bench at every corner and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. |
+| ngspice 45 with XSPICE d_cosim | Every bench, with the controller co-simulated in Icarus Verilog |
+| xschem | Netlists the leaf cells |
+| Icarus Verilog | Compiles the controller for d_cosim |
+| sky130A | Device models and sky130_fd_sc_hd cells, under `$PDK_ROOT` |
+| Python 3 with numpy, scipy and pytest | Measurements and their tests |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V, shared with the processor's logic |
+| VINP, VINN | analog in | Input, 0.5 V to 1.3 V each around VCM |
+| VREFP, VREFN, VCM | analog in | Bench references of 1.3 V, 0.5 V and 0.9 V |
+| CLK | in | 1 MHz conversion clock |
+| RST_N | in | Active-low reset, asserted asynchronously |
+| BP1_5..0, BP2_5..0, BP3_5..0 | in | Breakpoints, read at the start of each conversion |
+| TRIM5..0 | in | Comparator trim, offset binary (32 adds nothing), static |
+| CODE6..0 | out | Segment and fine word, held until the next result |
+| VALID | out | High for one clock when a new code is registered |
+| MAP_ERR | out | The breakpoints break the 8-unit rule, so the linear map is used |
+
+A map is legal when B1 ≥ 8, B2 − B1 ≥ 8, B3 − B2 ≥ 8 and B3 ≤ 56.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | Leaf schematics and symbols, with the scripts that generate them |
+| `spice/` | Driver, core and the `mysplin` top level, hand-written |
+| `rtl/` | Controller and its d_cosim wrapper |
+| `benches/` | ngspice decks, their shared fixture and the offset trim search |
+| `mysplin/` | Python measurements |
+| `tests/` | Tests of the measurements, with planted faults in `tests/faults` |
+| `signoff/` | Sign-off configuration, the copied limits and the pending list |
+| `doc/` | Design review table and design notes |

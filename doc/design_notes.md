@@ -1,0 +1,37 @@
+# Design notes
+
+Each entry is a failure met while the converter was designed, with its symptom, cause and fix. Figures come from schematic runs with `signoff sim` unless an entry says otherwise.
+
+## Controller under d_cosim
+
+**Simulation hangs at time zero.** Symptom: ngspice printed the initial solution and never advanced when the controller drove its thermometer outputs. Cause: the Icarus shim of d_cosim carries each Verilog port in one 32-bit word. A wider port is read past that word, and a high bit among the first word's top bits sends the shim's output loop round for ever, while bits above 32 are lost. Fix: the wrapper `mysplin_cosim` has one input vector of 21 bits and five output vectors of 32 bits, each declared `[0:31]` so that node i of a list is bit i. The single output vector of the plan cannot pass through this shim.
+
+**Node lists read backwards.** Symptom: with the first wrapper, control outputs landed on the wrong nodes. Cause: the shim maps the first node of a port to its leftmost bit. Fix: every port counts upwards from the left, in node-list order.
+
+## Leaf cells
+
+**Fine CDAC netlist fails with no message.** Symptom: xschem exited with status 10 and wrote a netlist. Cause: the two segment-rail gates closed on the complement of a control, and the generator appended `B` to a name that already ended in one, leaving `ENDLBB` undriven. xschem's log (`-l`) named the node. Fix: the gate helper takes the complement's name explicitly.
+
+**Bias stuck near 8 nA at ss_cold.** Symptom: the start-up left the beta multiplier in its zero-current state. Cause: the first start-up device joined the PMOS gate to the NMOS gate, and with a PMOS threshold of about 1.1 V at ss_cold neither mirror could conduct. Fix: the start-up pulls the PMOS gate to VSS, and the PMOS mirror uses low-threshold devices.
+
+**Bias current nearly flat over corners.** Symptom: 0.4 to 1.3 times the tt current in weak inversion. Cause: core devices too wide for 1 uA. Fix: W/L of 1/8 puts them in strong inversion. The cell now gives 0.76 times the tt current at ss_cold and 1.31 times at ff_hot, a narrower spread than the plan's 0.55 and 1.8.
+
+**Reference buffer phase margin 33 degrees.** Cause: the Miller right-half-plane zero and the 1.7 pF array pole. Fix: about 41 kOhm of res_high_po in series with the Miller capacitor, which gives 72 to 74 degrees.
+
+**Reference buffer drew 23 uA.** Cause: the short-channel output load conducted twice its ratio. Fix: a narrower load, now 14.4 uA at tt.
+
+**No model for long native devices.** Symptom: ngspice found no model bin. Cause: nfet_03v3_nvt has models only up to L = 0.6 um, and pfet L = 40 um has none. Fix: nfet_05v0_nvt for the buffer input pair and L = 20 um for the start-up pull-up.
+
+**Driver outputs stuck at 0.04 V.** Cause: half of each first-stage load was a fixed mirror. Low outputs pulled the summing nodes to 0.47 V, starved the tail, and the common-mode loop could only turn off its own half. Fix: all load current goes through the common-mode mirror.
+
+**Driver loop gain read with the wrong sign.** Cause: a sign convention of Tian's method. Fix: the formula was checked on a small circuit with a known return ratio, and the bench uses T = -1/(1 - 1/D).
+
+**Driver open-loop gain only 57 dB.** Cause: the input pair's output conductance at L = 1 um and the 100 kOhm feedback resistors loading the second stage. Fix: cascoded input pair whose cascode gate rides on the tail, longer loads and a wider second-stage device.
+
+**Driver gain error 0.27 %.** Cause: each resistor of the gain network came out at 50 kOhm. Fix: longer segments. Wider resistors would match better but cost 17 degrees of phase margin through their capacitance on the summing nodes, so W = 1.41 um was kept.
+
+**Driver output common mode 24 mV off.** Cause: the common-mode error pair left its tail node at 0.14 V, in triode. Fix: a 4/2 low-threshold pair with 20 kOhm degeneration, which also brought the common-mode phase margin at ff_hot from 50 to 65 degrees.
+
+## Benches
+
+**Converter waveform unreadable.** Symptom: the code measurement found no header. Cause: ngspice's `wrdata` writes neither names nor a single time column by default. Fix: the decks set `wr_singlescale` and `wr_vecnames`.
