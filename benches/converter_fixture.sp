@@ -10,21 +10,29 @@ b1 B1 0 v = v(VDD) * ({(floor(first/2)-2*floor(first/4))} + {(floor(second/2)-2*
 b0 B0 0 v = v(VDD) * ({(floor(first/1)-2*floor(first/2))} + {(floor(second/1)-2*floor(second/2))-(floor(first/1)-2*floor(first/2))} * min(1, max(0, (time - {change}) / 2n)))
 .ends mapsource
 
-* References with a 10 ohm source each. They start at rampstart times their value
-* and reach it at tramp, so a supply ramp can take them along.
-vrefp_src refp_src 0 pwl(0 {vrefp*rampstart} {tramp} {vrefp})
+* Supply profile from 0 to 1: it starts at rampstart and reaches 1 at tramp, falls
+* to 0 in 10 us at tdown and rises again over tramp2 from tup. Start-up decks feed
+* their supply from it; the references follow it in every deck.
+vprofile profile 0 pwl(0 {rampstart} {tramp} 1 {tdown} 1 {tdown+10u} 0 {tup} 0 {tup+tramp2} 1)
+
+* references with a 10 ohm source each
+brefp refp_src 0 v = {vrefp} * v(profile)
 rrefp refp_src vrefp 10
-vrefn_src refn_src 0 pwl(0 {vrefn*rampstart} {tramp} {vrefn})
+brefn refn_src 0 v = {vrefn} * v(profile)
 rrefn refn_src vrefn 10
-vcm_src cm_src 0 pwl(0 {vcm*rampstart} {tramp} {vcm})
+bcm cm_src 0 v = {vcm} * v(profile)
 rcm cm_src vcm 10
 
-* 1 MHz clock with 1 ns edges through 50 ohm, static low until tclock
-vclk_src clk_src 0 pulse(0 {vdd} {tclock} 1n 1n 499n 1u)
+* 1 MHz clock with 1 ns edges through 50 ohm: a burst of cycles from tclock, and
+* a second run from tclock2; static low before, between and after
+vclk_src clk_first 0 pulse(0 {vdd} {tclock} 1n 1n 499n 1u {cycles})
+vclk_again clk_src clk_first pulse(0 {vdd} {tclock2} 1n 1n 499n 1u)
 rclk clk_src clk 50
 
-* Reset released 0.3 us before the second rising edge, which starts the first conversion
-vrst_src rst_src 0 pwl(0 0 {tclock+1.2u} 0 {tclock+1.201u} {vdd})
+* Reset released 0.3 us before the second rising edge of each run, which starts
+* the first conversion, and asserted again at tdown
+vrst_src rst_src 0 pwl(0 0 {tclock+1.2u} 0 {tclock+1.201u} {vdd} {tdown} {vdd} {tdown+1n} 0
++ {tclock2+1.2u} 0 {tclock2+1.201u} {vdd})
 rrst rst_src rst_n 100
 
 * Input x of conversion n (x1 to x8), held from 2 us before the conversion starts,

@@ -1,7 +1,8 @@
 Mysplin three DC inputs in linear mode
 
 * Inputs near the bottom, the middle and the top of the range
-.param trim=32 tclock=0.5u tramp=1u rampstart=1 map1=16 map2=32 map3=48 map1b=16 map2b=32 map3b=48 mapchange=1
+.param trim=32 tclock=0.5u cycles=1e6 tclock2=3 tramp=1u rampstart=1 tdown=1 tup=2 tramp2=1u
+.param map1=16 map2=32 map3=48 map1b=16 map2b=32 map3b=48 mapchange=1
 .param x1=-0.6563 x2=0.0063 x3=0.7063 x4=0.7063 x5=0.7063 x6=0.7063 x7=0.7063 x8=0.7063
 .include $ROOT/spice/mysplin.sp
 .include $ROOT/spice/core.sp
@@ -18,7 +19,7 @@ set wr_vecnames
 save v(xp) v(xn) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.rst)
 + v(bp1_5) v(bp1_4) v(bp1_3) v(bp1_2) v(bp1_1) v(bp1_0) v(bp2_5) v(bp2_4) v(bp2_3) v(bp2_2) v(bp2_1) v(bp2_0)
 + v(bp3_5) v(bp3_4) v(bp3_3) v(bp3_2) v(bp3_1) v(bp3_0)
-tran 5n 51u
+tran 20n 51u
 wrdata converter_wave.txt v(xp) v(xn) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.rst)
 + v(bp1_5) v(bp1_4) v(bp1_3) v(bp1_2) v(bp1_1) v(bp1_0) v(bp2_5) v(bp2_4) v(bp2_3) v(bp2_2) v(bp2_1) v(bp2_0)
 + v(bp3_5) v(bp3_4) v(bp3_3) v(bp3_2) v(bp3_1) v(bp3_0)

@@ -2,6 +2,7 @@
 """Offset trim search, one mismatch sample."""
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -162,6 +163,8 @@ def main():
 
     # run the search
     result = subprocess.run(["ngspice", "-b", "offset.sp"], cwd=work, capture_output=True, text=True)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"offset: ngspice took {usage.ru_utime + usage.ru_stime:.1f} CPU seconds", file=sys.stderr)
     log = result.stdout + result.stderr
     (work / "offset.log").write_text(log)
     if result.returncode != 0:

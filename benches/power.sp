@@ -1,7 +1,8 @@
 Mysplin power over one conversion
 
 * One conversion in linear mode; supply and bench references are both counted
-.param trim=32 tclock=0.5u tramp=1u rampstart=1 map1=16 map2=32 map3=48 map1b=16 map2b=32 map3b=48 mapchange=1
+.param trim=32 tclock=0.5u cycles=1e6 tclock2=3 tramp=1u rampstart=1 tdown=1 tup=2 tramp2=1u
+.param map1=16 map2=32 map3=48 map1b=16 map2b=32 map3b=48 mapchange=1
 .param x1=0.2063 x2=0.2063 x3=0.2063 x4=0.2063 x5=0.2063 x6=0.2063 x7=0.2063 x8=0.2063
 .include $ROOT/spice/mysplin.sp
 .include $ROOT/spice/core.sp
@@ -14,7 +15,7 @@ rsupply vdd_src vdd 1
 .control
 set num_threads=1
 save v(vdd_src) i(vsupply) v(refp_src) i(vrefp_src) v(refn_src) i(vrefn_src) v(cm_src) i(vcm_src) v(valid)
-tran 5n 19u
+tran 20n 19u
 let supply_w = -v(vdd_src) * i(vsupply)
 let refp_w = abs(v(refp_src) * i(vrefp_src))
 let refn_w = abs(v(refn_src) * i(vrefn_src))

@@ -2,7 +2,8 @@ Mysplin record of eight conversions with a map change
 
 * Map 24/32/40 for four conversions, then 16/48/56 from the fifth, with one
 * input in every segment of each map.
-.param trim=32 tclock=0.5u tramp=1u rampstart=1 map1=24 map2=32 map3=40 map1b=16 map2b=48 map3b=56 mapchange=65u
+.param trim=32 tclock=0.5u cycles=1e6 tclock2=3 tramp=1u rampstart=1 tdown=1 tup=2 tramp2=1u
+.param map1=24 map2=32 map3=40 map1b=16 map2b=48 map3b=56 mapchange=65u
 .param x1=-0.4906 x2=-0.0906 x3=0.0094 x4=0.55 x5=-0.6063 x6=0.1375 x7=0.4719 x8=0.7094
 .include $ROOT/spice/mysplin.sp
 .include $ROOT/spice/core.sp
@@ -19,7 +20,7 @@ set wr_vecnames
 save v(xp) v(xn) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.rst)
 + v(bp1_5) v(bp1_4) v(bp1_3) v(bp1_2) v(bp1_1) v(bp1_0) v(bp2_5) v(bp2_4) v(bp2_3) v(bp2_2) v(bp2_1) v(bp2_0)
 + v(bp3_5) v(bp3_4) v(bp3_3) v(bp3_2) v(bp3_1) v(bp3_0)
-tran 5n 131u
+tran 20n 131u
 wrdata converter_wave.txt v(xp) v(xn) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.rst)
 + v(bp1_5) v(bp1_4) v(bp1_3) v(bp1_2) v(bp1_1) v(bp1_0) v(bp2_5) v(bp2_4) v(bp2_3) v(bp2_2) v(bp2_1) v(bp2_0)
 + v(bp3_5) v(bp3_4) v(bp3_3) v(bp3_2) v(bp3_1) v(bp3_0)

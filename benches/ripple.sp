@@ -5,7 +5,8 @@ Mysplin code shift under inverter-bank supply ripple
 * sampling instant of conversions 2 and 3 and 100, 50, 20, 7 and 2 ns before the
 * fine strobes of conversion 2, then 80, 35, 12, 4 ns before and 3 ns after
 * those of conversion 3, with the edge polarities swapped between the two.
-.param trim=32 tclock=0.5u tramp=1u rampstart=1 map1=24 map2=32 map3=40 map1b=24 map2b=32 map3b=40 mapchange=1
+.param trim=32 tclock=0.5u cycles=1e6 tclock2=3 tramp=1u rampstart=1 tdown=1 tup=2 tramp2=1u
+.param map1=24 map2=32 map3=40 map1b=24 map2b=32 map3b=40 mapchange=1
 .param x1=0.1031 x2=0.1031 x3=0.1031 x4=0.1031 x5=0.1031 x6=0.1031 x7=0.1031 x8=0.1031
 .include $ROOT/spice/mysplin.sp
 .include $ROOT/spice/core.sp
@@ -13,7 +14,7 @@ Mysplin code shift under inverter-bank supply ripple
 .include $ROOT/benches/converter_fixture.sp
 
 * Centre the rail per corner so that the rippled supply stays within 1.62 V to 1.98 V
-.param vcenter={vdd < 1.7 ? vdd + 0.03 : (vdd > 1.9 ? vdd - 0.03 : vdd)}
+.param vcenter={vdd < 1.7 ? vdd + 0.04 : (vdd > 1.9 ? vdd - 0.03 : vdd)}
 vsupply vdd_src 0 {vcenter}
 rsupply vdd_src vdd_pkg 1
 lsupply vdd_pkg vdd 2n
@@ -48,8 +49,6 @@ xbank2 bank_in vdd 0 bank10
 xbank3 bank_in vdd 0 bank10
 xbank4 bank_in vdd 0 bank10
 xbank5 bank_in vdd 0 bank10
-xbank6 bank_in vdd 0 bank10
-xbank7 bank_in vdd 0 bank10
 vbank bank_in 0 pwl(0 0 22.5000u {0*vdd} 22.5010u {1*vdd} 27.9000u {1*vdd} 27.9010u {0*vdd} 28.9500u {0*vdd}
 + 28.9510u {1*vdd} 29.9800u {1*vdd} 29.9810u {0*vdd} 30.9930u {0*vdd} 30.9940u {1*vdd} 31.9980u {1*vdd}
 + 31.9990u {0*vdd} 33.7000u {0*vdd} 33.7010u {1*vdd} 38.4900u {1*vdd} 38.4910u {0*vdd} 43.9200u {0*vdd}
@@ -63,7 +62,7 @@ set wr_vecnames
 save v(vdd) v(xp) v(xn) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.rst)
 + v(bp1_5) v(bp1_4) v(bp1_3) v(bp1_2) v(bp1_1) v(bp1_0) v(bp2_5) v(bp2_4) v(bp2_3) v(bp2_2) v(bp2_1) v(bp2_0)
 + v(bp3_5) v(bp3_4) v(bp3_3) v(bp3_2) v(bp3_1) v(bp3_0)
-tran 2n 51u
+tran 20n 51u
 wrdata converter_wave.txt v(vdd) v(xp) v(xn) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.rst)
 + v(bp1_5) v(bp1_4) v(bp1_3) v(bp1_2) v(bp1_1) v(bp1_0) v(bp2_5) v(bp2_4) v(bp2_3) v(bp2_2) v(bp2_1) v(bp2_0)
 + v(bp3_5) v(bp3_4) v(bp3_3) v(bp3_2) v(bp3_1) v(bp3_0)

@@ -123,9 +123,27 @@ def test_clock_count_to_valid():
     reset = np.where(time > 1.7e-6, SUPPLY, 0.0)
     valid = np.where((time > 16.5e-6 + 1e-9) & (time < 17.5e-6), SUPPLY, 0.0)
     columns = {"time": time, "v(clk)": clock, "v(rst_n)": reset, "v(valid)": valid}
-    assert startup.clocks_to_valid(columns, SUPPLY) == 15
+    assert startup.clocks_to_valid(columns, SUPPLY) == [15]
     columns["v(valid)"] = np.where((time > 10.5e-6 + 1e-9) & (time < 11.5e-6), SUPPLY, 0.0)
-    assert startup.clocks_to_valid(columns, SUPPLY) == 9
+    assert startup.clocks_to_valid(columns, SUPPLY) == [9]
+
+
+def test_clock_count_for_each_reset_release():
+    time = np.arange(0, 40e-6, 10e-9)
+    clock = np.where((time % 1e-6) >= 0.5e-6, 0.0, SUPPLY)
+    reset = np.where(((time > 1.7e-6) & (time < 19e-6)) | (time > 21.7e-6), SUPPLY, 0.0)
+    valid = np.where(((time > 16.5e-6) & (time < 17.5e-6)) | ((time > 30.5e-6) & (time < 31.5e-6)), SUPPLY, 0.0)
+    columns = {"time": time, "v(clk)": clock, "v(rst_n)": reset, "v(valid)": valid}
+    assert startup.clocks_to_valid(columns, SUPPLY) == [15, 9]
+
+
+def test_clock_count_refuses_a_conversion_that_never_ends():
+    time = np.arange(0, 20e-6, 10e-9)
+    clock = np.where((time % 1e-6) >= 0.5e-6, 0.0, SUPPLY)
+    reset = np.where(time > 1.7e-6, SUPPLY, 0.0)
+    columns = {"time": time, "v(clk)": clock, "v(rst_n)": reset, "v(valid)": time * 0}
+    with pytest.raises(ValueError):
+        startup.clocks_to_valid(columns, SUPPLY)
 
 
 def test_clock_count_refuses_a_reset_never_released():
