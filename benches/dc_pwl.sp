@@ -3,7 +3,7 @@ Mysplin three DC inputs in a map with 8-unit segments
 * Map 16/24/32: inputs in both 8-unit segments and in the wide top one
 .param trim=32 tclock=0.5u cycles=1e6 tclock2=3 tramp=1u rampstart=1 tdown=1 tup=2 tramp2=1u
 .param map1=16 map2=24 map3=32 map1b=16 map2b=24 map3b=32 mapchange=1
-.param x1=-0.3547 x2=-0.1703 x3=0.325 x4=0.325 x5=0.325 x6=0.325 x7=0.325 x8=0.325
+.param x1=-0.3531 x2=-0.1719 x3=0.3375 x4=0.3375 x5=0.3375 x6=0.3375 x7=0.3375 x8=0.3375
 .include $ROOT/spice/mysplin.sp
 .include $ROOT/spice/core.sp
 .include $ROOT/spice/driver.sp

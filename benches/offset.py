@@ -12,170 +12,234 @@ sys.path.insert(0, str(ROOT))
 
 from mysplin import trim  # noqa: E402
 
-STEP_X = 1.6e-3      # nominal trim step at x
-RAW_HALF = 64e-3     # raw search, +-64 mV at x in 10 steps
-RAW_STEPS = 10
-FINE_HALF = 8e-3     # residual search, +-8 mV at x in 8 steps
-FINE_STEPS = 8
-WALK = 6             # codes tried past the predicted one
+CELLS = ("bias", "ota", "gainnet", "finedac", "comparator")
+
+# Each run is one conversion on the real circuit with the trim code static from
+# the operating point on: track x = 0, open the tops, put the P array on the
+# VREFL bus, then strobe once a trial while the bus level is bisected. The
+# trial level is x = 2 (VREFL - VCM), the converter's own DAC, so the driver,
+# the array's charge injection and the comparator count as in a conversion,
+# and one sampled hold serves a whole bisection. Code 32 gives the raw offset.
+# Later runs try the code predicted from the step measured so far, until the
+# best code and its neighbour on the other side of zero have both been run.
+# The residual of the chosen code is the flip point of its own run.
+TIMING = dict(topen=0.3e-6, tfirst=0.5e-6, tperiod=0.5e-6)
+TSTEP = "10n"
+STEP_X = 1.6e-3      # nominal trim step at x, for the first prediction
+MIN_STEP = 0.2e-3
+RAW_GAP = 4e-3       # first step away from the centre, raw run
+CODE_GAP = 1e-3      # same, code runs
+MAX_GAP = 256e-3
+RESOLUTION = 0.25e-3
+CODE_RUNS = 5        # code runs after the raw one
 
 
-def template_value(text, name):
-    for line in text.splitlines():
-        if line.lower().startswith(".param"):
-            match = re.search(rf"\b{name}\s*=\s*(\S+)", line)
-            if match:
-                return match.group(1)
-    raise SystemExit(f"deck template has no .param {name}")
+def trial():
+    """ngspice lines: one strobe at level mid, x referred."""
+    return """
+    let bus = vcmv - mid/2
+    alter vlevel dc = $&bus
+    delete all
+    if first > 0.5
+      let first = 0
+      let tnext = tfirst + tperiod
+      reset
+      stop when time > $&tnext
+      tran {step} $&tstop
+    else
+      let tnext = tnext + tperiod
+      stop when time > $&tnext
+      resume
+    end
+    let o = v(out)[length(v(out)) - 1]
+    echo "trial $&c $&mid $&o"
+""".replace("{step}", TSTEP)
 
 
-def bisection(center, half, steps, tstep, tread):
+def search(gap, resolution):
+    """ngspice lines: flip point r near center, found by doubling steps away from it, then by bisection."""
     return f"""
-let b0 = c - 2*floor(c/2)
-let b1 = floor(c/2) - 2*floor(c/4)
-let b2 = floor(c/4) - 2*floor(c/8)
-let b3 = floor(c/8) - 2*floor(c/16)
-let b4 = floor(c/16) - 2*floor(c/32)
-let b5 = floor(c/32) - 2*floor(c/64)
-let l0 = b0*vddv
-let l1 = b1*vddv
-let l2 = b2*vddv
-let l3 = b3*vddv
-let l4 = b4*vddv
-let l5 = b5*vddv
-alter vt0 dc = $&l0
-alter vt1 dc = $&l1
-alter vt2 dc = $&l2
-alter vt3 dc = $&l3
-alter vt4 dc = $&l4
-alter vt5 dc = $&l5
-let lo = {center} - {half}
-let hi = {center} + {half}
-let n = 0
-while n < {steps}
+let first = 1
+let mid = center
+{trial()}
+let dir = 1
+let lo = mid
+if o > thr
+  let dir = -1
+  let hi = mid
+end
+let gap = {gap}
+let bracket = 0
+while bracket < 0.5
+  if gap > {MAX_GAP}
+    echo "flip outside the search range at code $&c"
+    quit 1
+  end
+  let mid = center + dir*gap
+{trial()}
+  if o > thr
+    let hi = mid
+    if dir > 0
+      let bracket = 1
+    end
+  else
+    let lo = mid
+    if dir < 0
+      let bracket = 1
+    end
+  end
+  let gap = 2*gap
+end
+while hi - lo > {resolution * 1.001}
   let mid = (lo + hi)/2
-  alter vx dc = $&mid
-  tran {tstep} {tread}
-  let o = v(out)[length(v(out)) - 1]
-  echo "trial $&c $&mid $&o"
+{trial()}
   if o > thr
     let hi = mid
   else
     let lo = mid
   end
-  let n = n + 1
 end
 let r = (lo + hi)/2
 """
 
 
-def control(tstep, tread, vdd):
-    search = lambda center, half, steps: bisection(center, half, steps, tstep, tread)
+def set_code():
+    bits = "\n".join(
+        f"let b{k} = floor(c/{2 ** k}) - 2*floor(c/{2 ** (k + 1)})\nlet l{k} = b{k}*vddv\nalter vt{k} dc = $&l{k}"
+        for k in range(6))
+    return f"""
+{bits}
+echo "run code $&c"
+"""
+
+
+def control(vdd, vcm, tstop):
+    names = ("c r cnext step lo hi mid bus o first tnext dir gap bracket center "
+             "rprev cprev runs moved done").split() + [f"b{k}" for k in range(6)] + [f"l{k}" for k in range(6)]
+    zeros = "\n".join(f"let {name} = 0" for name in names)
     return f""".control
 set num_threads=1
 option reltol=1e-4
 save v(out)
 
-* create every loop vector before the first tran, so it lives in the const plot and stays visible
-let c = 32
-let r = 0
-let cnext = 0
-let walkdir = 1
-let walks = 0
-let lo = 0
-let hi = 0
-let mid = 0
-let n = 0
-let o = 0
-let b0 = 0
-let b1 = 0
-let b2 = 0
-let b3 = 0
-let b4 = 0
-let b5 = 0
-let l0 = 0
-let l1 = 0
-let l2 = 0
-let l3 = 0
-let l4 = 0
-let l5 = 0
+* create every loop vector up front, so it stays in the const plot
+{zeros}
 let vddv = {vdd}
+let vcmv = {vcm}
 let thr = vddv/2
+let tfirst = {TIMING['tfirst']}
+let tperiod = {TIMING['tperiod']}
+let tstop = {tstop}
 let step = {STEP_X}
 
 * raw offset at code 32
 let c = 32
-{search(0, RAW_HALF, RAW_STEPS)}
-* predicted code and its residual
-let c = 32 + floor(r/step + 0.5)
-let c = max(min(c, 63), 0)
-{search(0, FINE_HALF, FINE_STEPS)}
-* corrected code, when it differs
-let cnext = max(min(c + floor(r/step + 0.5), 63), 0)
-if abs(cnext - c) > 0.5
-  let c = cnext
-{search(0, FINE_HALF, FINE_STEPS)}
-end
+{set_code()}
+let center = 0
+{search(RAW_GAP, RESOLUTION)}
+let rprev = r
+let cprev = 32
 
-* walk until the residual changes sign
-let walkdir = 1
-if r < 0
-  let walkdir = -1
-end
-while walks < {WALK}
-  let cnext = c + walkdir
-  if cnext > 63
-    break
-  end
-  if cnext < 0
-    break
-  end
+* codes predicted from the step seen so far, until zero is bracketed by neighbours
+let cnext = max(min(32 + floor(r/step + 0.5), 63), 0)
+while runs < {CODE_RUNS}
   let c = cnext
-{search(0, FINE_HALF, FINE_STEPS)}
-  if r*walkdir <= 0
+{set_code()}
+  let center = rprev - step*(c - cprev)
+{search(CODE_GAP, RESOLUTION)}
+  let runs = runs + 1
+
+  * step measured between this code and the previous one
+  if abs(c - cprev) > 0.5
+    let step = (rprev - r)/(c - cprev)
+  end
+  if step < {MIN_STEP}
+    let step = {STEP_X}
+  end
+  let moved = floor(r/step + 0.5)
+  if abs(moved) < 0.5
+    let moved = 1
+    if r < 0
+      let moved = -1
+    end
+  end
+  let done = 0
+  if abs(c - cprev) < 1.5
+    if r*rprev <= 0
+      let done = 1
+    end
+  end
+  if done > 0.5
     break
   end
-  let walks = walks + 1
+  let cnext = max(min(c + moved, 63), 0)
+  if abs(cnext - c) < 0.5
+    break
+  end
+  let rprev = r
+  let cprev = c
 end
 echo "search done"
+quit 0
 .endc
 .end
 """
+
+
+def netlist_cells(path):
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", path.read_text(), re.MULTILINE | re.IGNORECASE))
+    return [cell for cell in CELLS if cell not in defined]
 
 
 def main():
     env = os.environ
     work = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
-    template_path = Path(env.get("OFFSET_DECK", ROOT / "benches" / "offset_cell.sp"))
-    template = template_path.read_text()
-    tstep = template_value(template, "tstep")
-    tread = template_value(template, "tread")
+    vcm = float(env.get("SIGNOFF_VCM", 0.9))
+    netlist = Path(env["SIGNOFF_NETLIST"])
+    template = (ROOT / "benches" / "offset_cell.sp").read_text()
+    print(f"offset: {env.get('SIGNOFF_CORNER', '?')} seed {env.get('SIGNOFF_SEED', '?')}", file=sys.stderr)
+
+    # cells that the bench's cell list left out come from the schematic netlists
+    extra = ""
+    for cell in netlist_cells(netlist):
+        source = ROOT / "build" / "xschem" / f"{cell}.spice"
+        if not source.exists():
+            raise SystemExit(f"offset: no netlist of {cell}")
+        print(f"offset: {cell} is not in the signoff netlist, using {source}", file=sys.stderr)
+        extra += f".include {source}\n"
 
     # write the deck
-    deck = template.replace("{header}", env["SIGNOFF_HEADER"]).replace("{netlist}", env["SIGNOFF_NETLIST"])
+    tstop = TIMING["tfirst"] + 40 * TIMING["tperiod"]
+    params = " ".join(f"{name}={value:g}" for name, value in TIMING.items())
+    deck = template.replace("{header}", env["SIGNOFF_HEADER"]).replace("{netlist}", str(netlist))
     deck = deck.replace("{root}", str(ROOT))
-    deck = re.sub(r"^\.end\s*$", "", deck, flags=re.MULTILINE) + control(tstep, tread, vdd)
+    deck = deck.replace(f".include {netlist}\n", f".include {netlist}\n{extra}.param {params}\n")
+    deck = re.sub(r"^\.end\s*$", "", deck, flags=re.MULTILINE) + control(vdd, vcm, tstop)
     work.mkdir(parents=True, exist_ok=True)
     (work / "offset.sp").write_text(deck)
-    print(f"offset: {env.get('SIGNOFF_CORNER', '?')} seed {env.get('SIGNOFF_SEED', '?')}, deck {template_path.name}",
-          file=sys.stderr)
 
-    # run the search
-    result = subprocess.run(["ngspice", "-b", "offset.sp"], cwd=work, capture_output=True, text=True)
+    # run the search, echoing runs and trials as they come
+    log = []
+    with subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "offset.sp"], cwd=work, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as process:
+        for line in process.stdout:
+            log.append(line)
+            if line.startswith(("run code", "trial", "search done")) or "outside" in line:
+                print(f"offset: {line.strip()}", file=sys.stderr, flush=True)
+    log = "".join(log)
+    (work / "offset.log").write_text(log)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"offset: ngspice took {usage.ru_utime + usage.ru_stime:.1f} CPU seconds", file=sys.stderr)
-    log = result.stdout + result.stderr
-    (work / "offset.log").write_text(log)
-    if result.returncode != 0:
-        raise SystemExit(f"ngspice exited with {result.returncode}, see {work / 'offset.log'}")
+    if process.returncode != 0:
+        raise SystemExit(f"offset: ngspice exited with {process.returncode}, see {work / 'offset.log'}")
     if re.search(r"^\s*(Error|Fatal)", log, re.MULTILINE) or "search done" not in log:
-        raise SystemExit(f"the search did not finish, see {work / 'offset.log'}")
+        raise SystemExit(f"offset: the search did not finish, see {work / 'offset.log'}")
 
     # evaluate
     groups = trim.parse_trials(log, vdd / 2)
     if trim.ZERO_CODE not in groups:
-        raise SystemExit("no trials at code 32")
+        raise SystemExit("offset: no trials at code 32")
     residuals = {code: trim.flip_point(trials) for code, trials in groups.items()}
     best = trim.best_code(residuals)
     trim.check_bracketed(residuals, best)

@@ -26,7 +26,7 @@ def main(path):
     sheet.res("R1", 0, 300, "NR", "VSS", "VSS", 0.35, 127, "127 kOhm, 1 uA at tt")
 
     # start-up
-    sheet.mos("MS1", "pfet_01v8", 400, 0, "SU", "VSS", "VDD", "VDD", 0.42, 20, "weak pull-up, tens of nA")
+    sheet.mos("MS1", "pfet_01v8", 400, 0, "SU", "VSS", "VDD", "VDD", 0.5, 20, "weak pull-up, tens of nA; W=0.42 has no valid ss bin")
     sheet.mos("MS2", "nfet_01v8", 400, 150, "SU", "NG", "VSS", "VSS", 1, 2, "holds SU low once running")
     sheet.mos("MS3", "nfet_01v8", 600, 150, "PG", "SU", "VSS", "VSS", 0.42, 1, "kick, off once running")
 

@@ -64,6 +64,17 @@ class Schematic:
         if note:
             self.text(note, x + 40, y - 10)
 
+    def res_narrow(self, name, x, y, plus, minus, body, length, note=""):
+        self.lines.append(
+            f"C {{sky130_fd_pr/res_high_po_0p35.sym}} {x} {y} 0 0 {{name={name} L={length} "
+            f"model=res_high_po_0p35 spiceprefix=X mult=1}}"
+        )
+        self.label(x, y - 30, plus)
+        self.label(x, y + 30, minus)
+        self.label(x - 20, y, body)
+        if note:
+            self.text(note, x + 40, y - 10)
+
     def write(self, path):
         with open(path, "w") as handle:
             handle.write("\n".join(self.lines) + "\n")

@@ -35,3 +35,7 @@ Each entry is a failure met while the converter was designed, with its symptom, 
 ## Benches
 
 **Converter waveform unreadable.** Symptom: the code measurement found no header. Cause: ngspice's `wrdata` writes neither names nor a single time column by default. Fix: the decks set `wr_singlescale` and `wr_vecnames`.
+
+**Fine array dead at ss_cold.** Symptom: at ss_cold both end-segment conversions gave codes 63 and 64, and the array tops sat 60 mV below VCM while they were reset. Cause: standard-threshold transmission gates barely conduct at mid-rail on 1.62 V at -40 C (PMOS threshold about 1.1 V), so the top reset and the bus switches stayed almost open. Fix: every switch of the fine arrays uses low-threshold devices (nfet_01v8_lvt at L = 0.15 um, pfet_01v8_lvt at L = 0.35 um), after which the same conversion gives the expected code at ss_cold.
+
+**Bias start-up device has no valid ss model.** Symptom: plain ngspice stops at the ss corner with a non-positive Pclm in the start-up pull-up. Cause: pfet_01v8 at W = 0.42 um, L = 20 um falls in a model bin whose ss parameters are broken. Fix: W = 0.5 um, which checks clean.
