@@ -14,17 +14,19 @@ from mysplin import trim  # noqa: E402
 
 CELLS = ("bias", "ota", "gainnet", "finedac", "comparator")
 
-# Each run is one conversion on the real circuit with the trim code static from
-# the operating point on: track x = 0, open the tops, put the P array on the
-# VREFL bus, then strobe once a trial while the bus level is bisected. The
-# trial level is x = 2 (VREFL - VCM), the converter's own DAC, so the driver,
-# the array's charge injection and the comparator count as in a conversion,
-# and one sampled hold serves a whole bisection. Code 32 gives the raw offset.
-# Later runs try the code predicted from the step measured so far, until the
-# best code and its neighbour on the other side of zero have both been run.
-# The residual of the chosen code is the flip point of its own run.
+# Each run is one conversion on the real circuit, with its trim code static from
+# the operating point on: track x = 0, open the tops, move the P array onto the
+# VREFL bus, then strobe once a trial while the bus level is searched. The trial
+# level is x = 2 (VREFL - VCM), the converter's own DAC, so the driver, the
+# array's charge injection and the comparator all count, and one held sample
+# serves a whole search. Code 32 gives the raw offset. Each later run takes the
+# code predicted from the step measured so far, until the best code's neighbour
+# towards zero has run too. The trimmed residual is the best code's own run.
 TIMING = dict(topen=0.3e-6, tfirst=0.5e-6, tperiod=0.5e-6)
 TSTEP = "10n"
+WINDOWS = 40         # trial windows a run can hold
+GRID_STEP = 62.5e-12 # forced time points while the latch regenerates
+GRID_SPAN = 10e-9
 STEP_X = 1.6e-3      # nominal trim step at x, for the first prediction
 MIN_STEP = 0.2e-3
 RAW_GAP = 4e-3       # first step away from the centre, raw run
@@ -43,7 +45,6 @@ def trial():
     if first > 0.5
       let first = 0
       let tnext = tfirst + tperiod
-      reset
       stop when time > $&tnext
       tran {step} $&tstop
     else
@@ -108,6 +109,8 @@ def set_code():
         f"let b{k} = floor(c/{2 ** k}) - 2*floor(c/{2 ** (k + 1)})\nlet l{k} = b{k}*vddv\nalter vt{k} dc = $&l{k}"
         for k in range(6))
     return f"""
+delete all
+reset
 {bits}
 echo "run code $&c"
 """
@@ -115,7 +118,7 @@ echo "run code $&c"
 
 def control(vdd, vcm, tstop):
     names = ("c r cnext step lo hi mid bus o first tnext dir gap bracket center "
-             "rprev cprev runs moved done").split() + [f"b{k}" for k in range(6)] + [f"l{k}" for k in range(6)]
+             "cprev runs bestc bestabs k neighbour").split() + [f"b{k}" for k in range(6)] + [f"l{k}" for k in range(6)]
     zeros = "\n".join(f"let {name} = 0" for name in names)
     return f""".control
 set num_threads=1
@@ -124,6 +127,8 @@ save v(out)
 
 * create every loop vector up front, so it stays in the const plot
 {zeros}
+let tested = vector(64)*0
+let flips = vector(64)*0
 let vddv = {vdd}
 let vcmv = {vcm}
 let thr = vddv/2
@@ -137,53 +142,86 @@ let c = 32
 {set_code()}
 let center = 0
 {search(RAW_GAP, RESOLUTION)}
-let rprev = r
+* codes predicted from the step seen so far, until the best code's neighbour towards zero has run
+let tested[32] = 1
+let flips[32] = r
+let bestc = 32
 let cprev = 32
-
-* codes predicted from the step seen so far, until zero is bracketed by neighbours
 let cnext = max(min(32 + floor(r/step + 0.5), 63), 0)
+if cnext = 32
+  let cnext = 33
+  if r < 0
+    let cnext = 31
+  end
+end
 while runs < {CODE_RUNS}
   let c = cnext
 {set_code()}
-  let center = rprev - step*(c - cprev)
+  let center = flips[bestc] - step*(c - bestc)
 {search(CODE_GAP, RESOLUTION)}
   let runs = runs + 1
+  let tested[c] = 1
+  let flips[c] = r
 
-  * step measured between this code and the previous one
-  if abs(c - cprev) > 0.5
-    let step = (rprev - r)/(c - cprev)
-  end
+  * step between this code and the one before
+  let step = (flips[cprev] - r)/(c - cprev)
   if step < {MIN_STEP}
     let step = {STEP_X}
   end
-  let moved = floor(r/step + 0.5)
-  if abs(moved) < 0.5
-    let moved = 1
-    if r < 0
-      let moved = -1
-    end
-  end
-  let done = 0
-  if abs(c - cprev) < 1.5
-    if r*rprev <= 0
-      let done = 1
-    end
-  end
-  if done > 0.5
-    break
-  end
-  let cnext = max(min(c + moved, 63), 0)
-  if abs(cnext - c) < 0.5
-    break
-  end
-  let rprev = r
   let cprev = c
+
+  * best code so far and its neighbour towards zero
+  let bestabs = 1
+  let k = 0
+  while k < 64
+    if tested[k] > 0.5
+      if abs(flips[k]) < bestabs
+        let bestabs = abs(flips[k])
+        let bestc = k
+      end
+    end
+    let k = k + 1
+  end
+  let neighbour = bestc + 1
+  if flips[bestc] < 0
+    let neighbour = bestc - 1
+  end
+  if neighbour < 0
+    break
+  end
+  if neighbour > 63
+    break
+  end
+  if tested[neighbour] > 0.5
+    break
+  end
+  let cnext = max(min(bestc + floor(flips[bestc]/step + 0.5), 63), 0)
+  if tested[cnext] > 0.5
+    let cnext = neighbour
+  end
 end
 echo "search done"
 quit 0
 .endc
 .end
 """
+
+
+def grid_source():
+    """Breakpoints every GRID_STEP for GRID_SPAN after each falling strobe edge.
+
+    At the default step the latch can flip the wrong way within one time step
+    after the edge, so its decision disagrees with its inputs. At 0.25 ns a flip
+    point at x still moved by 4 mV when the step was halved; from 0.125 ns down
+    it moves by less than the search resolution.
+    """
+    fall = TIMING["tfirst"] + 0.6 * TIMING["tperiod"] + 1e-9
+    points = ["0 0"]
+    for window in range(WINDOWS):
+        start = fall + window * TIMING["tperiod"]
+        count = round(GRID_SPAN / GRID_STEP)
+        points += [f"{start + index * GRID_STEP:.6e} {index % 2}m" for index in range(count + 1)]
+    return "vgrid grid 0 pwl(" + " ".join(points) + ")\nrgrid grid 0 1meg\n"
 
 
 def netlist_cells(path):
@@ -195,7 +233,7 @@ def main():
     env = os.environ
     work = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
-    vcm = float(env.get("SIGNOFF_VCM", 0.9))
+    vcm = float(env["SIGNOFF_VCM"])
     netlist = Path(env["SIGNOFF_NETLIST"])
     template = (ROOT / "benches" / "offset_cell.sp").read_text()
     print(f"offset: {env.get('SIGNOFF_CORNER', '?')} seed {env.get('SIGNOFF_SEED', '?')}", file=sys.stderr)
@@ -210,11 +248,11 @@ def main():
         extra += f".include {source}\n"
 
     # write the deck
-    tstop = TIMING["tfirst"] + 40 * TIMING["tperiod"]
+    tstop = TIMING["tfirst"] + WINDOWS * TIMING["tperiod"]
     params = " ".join(f"{name}={value:g}" for name, value in TIMING.items())
     deck = template.replace("{header}", env["SIGNOFF_HEADER"]).replace("{netlist}", str(netlist))
     deck = deck.replace("{root}", str(ROOT))
-    deck = deck.replace(f".include {netlist}\n", f".include {netlist}\n{extra}.param {params}\n")
+    deck = deck.replace(f".include {netlist}\n", f".include {netlist}\n{extra}.param {params}\n{grid_source()}")
     deck = re.sub(r"^\.end\s*$", "", deck, flags=re.MULTILINE) + control(vdd, vcm, tstop)
     work.mkdir(parents=True, exist_ok=True)
     (work / "offset.sp").write_text(deck)
@@ -248,6 +286,7 @@ def main():
     print(f"raw_mv = {residuals[trim.ZERO_CODE] * 1e3:.4f}")
     print(f"trimmed_mv = {residuals[best] * 1e3:.4f}")
     print(f"trim_code = {best}")
+    print(f"trim_step_mv = {trim.trim_step(residuals) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

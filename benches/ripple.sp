@@ -14,7 +14,7 @@ Mysplin code shift under inverter-bank supply ripple
 .include $ROOT/benches/converter_fixture.sp
 
 * Centre the rail per corner so that the rippled supply stays within 1.62 V to 1.98 V
-.param vcenter={vdd < 1.7 ? vdd + 0.04 : (vdd > 1.9 ? vdd - 0.03 : vdd)}
+.param vcenter={vdd < 1.7 ? vdd + 0.04 : (vdd > 1.9 ? vdd - 0.045 : vdd)}
 vsupply vdd_src 0 {vcenter}
 rsupply vdd_src vdd_pkg 1
 lsupply vdd_pkg vdd 2n

@@ -7,14 +7,28 @@ ZERO_CODE = 32
 _TRIAL = re.compile(r"^trial\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 
-def bisect(decide, low, high, steps):
-    """Flip point of decide(level), which is True above it, within [low, high]."""
-    if not low < high:
-        raise ValueError(f"empty interval {low} .. {high}")
-    if steps < 1:
-        raise ValueError("at least one step is needed")
-    trials = []
-    for _ in range(steps):
+def search(decide, center, gap, resolution, max_gap):
+    """Flip point of decide(level), which is True above it.
+
+    Steps away from center, doubling each time, until the decision changes,
+    then bisects down to resolution. The offset deck runs the same search.
+    """
+    if not 0 < resolution <= gap <= max_gap:
+        raise ValueError(f"need 0 < resolution <= gap <= max_gap, got {resolution}, {gap}, {max_gap}")
+    trials = [(center, bool(decide(center)))]
+    direction = -1 if trials[0][1] else 1
+    while True:
+        if gap > max_gap:
+            raise ValueError("the flip is outside the searched range")
+        level = center + direction * gap
+        above = bool(decide(level))
+        trials.append((level, above))
+        if above != trials[0][1]:
+            break
+        gap *= 2
+    low = max(level for level, above in trials if not above)
+    high = min(level for level, above in trials if above)
+    while high - low > resolution * 1.001:
         middle = (low + high) / 2
         above = bool(decide(middle))
         trials.append((middle, above))
@@ -68,11 +82,16 @@ def best_code(residuals):
     return min(residuals, key=lambda code: (abs(residuals[code]), abs(code - ZERO_CODE), code))
 
 
-def predict_code(code, flip, step):
-    """Code expected to null a flip point seen at code, for a step that lowers it."""
-    if not step > 0:
-        raise ValueError(f"trim step must be positive, got {step}")
-    return min(max(code + round(flip / step), CODES[0]), CODES[-1])
+def trim_step(residuals):
+    """Least-squares step of the flip point per code, positive when a larger code lowers it."""
+    if len(residuals) < 2:
+        raise ValueError("a step needs at least two codes")
+    codes = list(residuals)
+    mean_code = sum(codes) / len(codes)
+    mean_flip = sum(residuals.values()) / len(codes)
+    spread = sum((code - mean_code) ** 2 for code in codes)
+    slope = sum((code - mean_code) * (residuals[code] - mean_flip) for code in codes) / spread
+    return -slope
 
 
 def check_bracketed(residuals, best):

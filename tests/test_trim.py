@@ -8,28 +8,46 @@ def comparator(offset):
     return lambda level: level > offset
 
 
-# bisection on a flip
+# search on a flip
 
-@pytest.mark.parametrize("offset", [3.1e-3, -7.3e-3, 0.4e-3])
-def test_bisect_finds_known_offset(offset):
-    print(f"bisect, offset {offset * 1e3:+.1f} mV")
-    found = trim.bisect(comparator(offset), -64e-3, 64e-3, 14)
-    assert found == pytest.approx(offset, abs=128e-3 / 2 ** 14)
-
-
-def test_bisect_sign_is_kept():
-    assert trim.bisect(comparator(5e-3), -10e-3, 10e-3, 12) > 4.9e-3
-    assert trim.bisect(comparator(-5e-3), -10e-3, 10e-3, 12) < -4.9e-3
+@pytest.mark.parametrize("offset", [3.1e-3, -7.3e-3, 0.4e-3, 57e-3])
+def test_search_finds_known_offset(offset):
+    print(f"search, offset {offset * 1e3:+.1f} mV")
+    found = trim.search(comparator(offset), 0, 1e-3, 0.25e-3, 256e-3)
+    assert found == pytest.approx(offset, abs=0.125e-3)
 
 
-def test_bisect_rejects_flip_outside_interval():
+def test_search_keeps_sign_and_scale():
+    assert trim.search(comparator(5e-3), 0, 4e-3, 0.25e-3, 64e-3) == pytest.approx(5e-3, abs=0.13e-3)
+    assert trim.search(comparator(-5e-3), 0, 4e-3, 0.25e-3, 64e-3) == pytest.approx(-5e-3, abs=0.13e-3)
+
+
+def test_search_starts_from_centre():
+    assert trim.search(comparator(-20.3e-3), -20e-3, 1e-3, 0.25e-3, 64e-3) == pytest.approx(-20.3e-3, abs=0.13e-3)
+
+
+def test_search_counts_trials_like_the_deck():
+    levels = []
+
+    def decide(level):
+        levels.append(level)
+        return level > 2.6e-3
+
+    trim.search(decide, 0, 1e-3, 0.25e-3, 64e-3)
+    assert levels[:4] == pytest.approx([0, 1e-3, 2e-3, 4e-3])
+    assert len(levels) == 7
+
+
+def test_search_rejects_flip_outside_range():
     with pytest.raises(ValueError):
-        trim.bisect(comparator(20e-3), -10e-3, 10e-3, 8)
+        trim.search(comparator(300e-3), 0, 1e-3, 0.25e-3, 256e-3)
 
 
-def test_bisect_rejects_empty_interval():
+def test_search_rejects_bad_steps():
     with pytest.raises(ValueError):
-        trim.bisect(comparator(0), 1e-3, 1e-3, 8)
+        trim.search(comparator(0), 0, 1e-3, 0, 64e-3)
+    with pytest.raises(ValueError):
+        trim.search(comparator(0), 0, 1e-3, 2e-3, 64e-3)
 
 
 def test_flip_point_between_last_low_and_first_high():
@@ -77,15 +95,18 @@ def test_best_code_rejects_empty():
         trim.best_code({})
 
 
-def test_predict_code_direction_and_scale():
-    # a positive flip needs a larger code, since a larger code lowers the flip point
-    assert trim.predict_code(32, 8e-3, 1.6e-3) == 37
-    assert trim.predict_code(32, -8e-3, 1.6e-3) == 27
-    assert trim.predict_code(32, 8e-3, 0.8e-3) == 42
-    assert trim.predict_code(60, 20e-3, 1.6e-3) == 63
-    assert trim.predict_code(2, -20e-3, 1.6e-3) == 0
+def test_trim_step_sign_and_scale():
+    # a larger code lowers the flip point, so the step is positive
+    print("trim step")
+    assert trim.trim_step({32: 4.6e-3, 35: -0.2e-3}) == pytest.approx(1.6e-3)
+    assert trim.trim_step({35: -0.2e-3, 32: 4.6e-3}) == pytest.approx(1.6e-3)
+    assert trim.trim_step({32: 4.6e-3, 33: 3.8e-3, 34: 2.2e-3}) == pytest.approx(1.2e-3)
+    assert trim.trim_step({30: -1e-3, 31: 0.6e-3}) == pytest.approx(-1.6e-3)
+
+
+def test_trim_step_needs_two_codes():
     with pytest.raises(ValueError):
-        trim.predict_code(32, 1e-3, -1.6e-3)
+        trim.trim_step({32: 1e-3})
 
 
 def test_check_bracketed_accepts_sign_change():

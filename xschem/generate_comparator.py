@@ -7,14 +7,15 @@ sys.path.insert(0, str(Path(__file__).parent))
 from schgen import Schematic, write_symbol
 
 PORTS = "VDD VSS INP INN CLK OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ICMP".split()
-UNIT_WIDTH = 1
-UNIT_LENGTH = 1
-MAIN_WIDTH = 64
-TAIL_WIDTH = 2
+FINGER = 1
+UNIT_FINGERS = 8
+TAIL_FINGER = 2
 TAIL_LENGTH = 4
+TAIL_UNIT_FINGERS = 4
+LARGEST = 8
 LOAD_LENGTH = 107
 DIVIDER_LENGTH = 1328
-STEP_LENGTH = 48.2
+STEP_LENGTH = 38
 LOAD_SIDE = 5
 
 
@@ -31,9 +32,9 @@ class Grid:
         self.count += 1
         return x, y
 
-    def mos(self, name, model, drain, gate, source, bulk, width, length, note=""):
+    def mos(self, name, model, drain, gate, source, bulk, width, length, note="", fingers=1):
         x, y = self.place()
-        self.sheet.mos(name, model, x, y, drain, gate, source, bulk, width, length, note)
+        self.sheet.mos(name, model, x, y, drain, gate, source, bulk, width, length, note, fingers)
 
     def res(self, name, plus, minus, length, note=""):
         x, y = self.place()
@@ -43,9 +44,25 @@ class Grid:
         x, y = self.place()
         self.sheet.mim(name, x, y, top, bottom, side, note)
 
-    def units(self, prefix, count, model, drain, gate, source, width, length, note=""):
-        for index in range(count):
-            self.mos(f"{prefix}_{index}", model, drain, gate, source, "VSS", width, length, note if index == 0 else "")
+    def units(self, prefix, count, model, drain, gate, source, finger, unit_fingers, length, note=""):
+        """A ratio of count units in devices of at most LARGEST units, every one in the 7 um to 100 um bin"""
+        sizes = [LARGEST] * (count // LARGEST) + ([count % LARGEST] if count % LARGEST else [])
+        for index, units in enumerate(sizes):
+            fingers = units * unit_fingers
+            name = prefix if len(sizes) == 1 else f"{prefix}_{index}"
+            self.mos(name, model, drain, gate, source, "VSS", finger * fingers, length,
+                     note if index == 0 else "", fingers)
+
+    def tails(self, prefix, count, drain, note=""):
+        self.units(prefix, count, "nfet_01v8", drain, "NB", "VSS", TAIL_FINGER, TAIL_UNIT_FINGERS, TAIL_LENGTH, note)
+
+    def inputs(self, prefix, count, drain, gate, source, note=""):
+        self.units(prefix, count, "nfet_01v8_lvt", drain, gate, source, FINGER, UNIT_FINGERS, 1, note)
+
+    def rail_driver(self, name, control, output, high, low, note=""):
+        """Output on rail high while control is high, on rail low otherwise"""
+        self.mos(f"{name}N", "nfet_01v8_lvt", output, control, high, "VSS", 2, 0.15, note)
+        self.mos(f"{name}P", "pfet_01v8_lvt", output, control, low, "VDD", 2, 0.35)
 
     def inverter(self, name, signal, output, nwidth=0.42, pwidth=0.84, note=""):
         self.mos(f"{name}P", "pfet_01v8", output, signal, "VDD", "VDD", pwidth, 0.15, note)
@@ -58,10 +75,6 @@ class Grid:
         self.mos(f"{name}NA", "nfet_01v8", output, a, "VSS", "VSS", 0.42, 0.15)
         self.mos(f"{name}NB", "nfet_01v8", output, b, "VSS", "VSS", 0.42, 0.15)
 
-    def transmission_gate(self, name, a, b, ngate, pgate, note=""):
-        self.mos(f"{name}N", "nfet_01v8_lvt", a, ngate, b, "VSS", 0.42, 0.15, note)
-        self.mos(f"{name}P", "pfet_01v8_lvt", a, pgate, b, "VDD", 0.42, 0.35)
-
 
 def main(path):
     sheet = Schematic("Comparator with offset trim")
@@ -70,11 +83,14 @@ def main(path):
                "VA-VB times the aux to main current ratio,\\n"
                "a resistor ratio of VDD and a mirror ratio, so it does not follow the bias current, "
                "Vt or mobility as a current injected over gm would.", 0, -110, size=0.3)
-    sheet.text("Simulate with reltol=1e-4 or tighter. At the default 1e-3 the latch can resolve\\n"
-               "a 2 mV difference at INP-INN the wrong way, a numerical offset that no device causes.",
-               0, -40, size=0.3)
+    sheet.text("Ratioed devices are fingered units of one finger size, every device 7 um to 100 um wide,\\n"
+               "so all of them fall in one model bin and the ratios hold. Each keeps its own mismatch draw.",
+               0, -300, size=0.3)
+    sheet.text("Simulate with reltol=1e-4. At the default 1e-3 ngspice resolves the latch from the previous\\n"
+               "decision rather than from the input, a numerical memory that no device causes.",
+               0, -360, size=0.3)
     for index, net in enumerate(PORTS):
-        kind = "opin" if net == "OUT" else "iopin" if net in ("VDD", "VSS", "ICMP") else "ipin"
+        kind = "opin" if net == "OUT" else "iopin" if net in ("VDD", "VSS") else "ipin"
         sheet.port(kind, -600, index * 40, net)
     grid = Grid(sheet)
 
@@ -82,53 +98,48 @@ def main(path):
     grid.mos("MP0", "pfet_01v8_lvt", "ICMP", "ICMP", "VDD", "VDD", 8, 2,
              "ICMP diode, 2 uA, low Vt keeps it near VDD-0.6 V")
     grid.mos("MP1", "pfet_01v8_lvt", "NB", "ICMP", "VDD", "VDD", 3, 2, "0.75 uA")
-    grid.units("MN0", 16, "nfet_01v8", "NB", "NB", "VSS", TAIL_WIDTH, TAIL_LENGTH, "16 tail units, 47 nA each")
+    grid.tails("MN0", 16, "NB", "16 tail units of 47 nA")
 
     # preamp
-    grid.units("MT", 64, "nfet_01v8", "TAIL", "NB", "VSS", TAIL_WIDTH, TAIL_LENGTH, "tail, 3 uA, 64 units")
-    grid.units("M1", 64, "nfet_01v8_lvt", "PA", "INP", "TAIL", MAIN_WIDTH, UNIT_LENGTH,
-               "input pair, 64 units a side, low Vt for CM down to 0.65 V at ss_cold")
-    grid.units("M2", 64, "nfet_01v8_lvt", "PB", "INN", "TAIL", MAIN_WIDTH, UNIT_LENGTH)
-    grid.res("RLA", "VDD", "PA", LOAD_LENGTH, "120 kOhm, gain about 5")
+    grid.tails("MT", 64, "TAIL", "tail, 3 uA, 64 units")
+    grid.inputs("M1", 64, "PA", "INP", "TAIL", "input pair, 64 units a side, low Vt for CM down to 0.65 V at ss_cold")
+    grid.inputs("M2", 64, "PB", "INN", "TAIL")
+    grid.res("RLA", "VDD", "PA", LOAD_LENGTH, "120 kOhm, gain about 6")
     grid.res("RLB", "VDD", "PB", LOAD_LENGTH)
     grid.mim("CLA", "PA", "VSS", LOAD_SIDE, "50 fF, noise bandwidth")
     grid.mim("CLB", "PB", "VSS", LOAD_SIDE)
 
     # trim reference
     grid.res("RD1", "VDD", "VA", DIVIDER_LENGTH, "divider, 0.6 uA")
-    grid.res("RDS", "VA", "VB", STEP_LENGTH, "VA-VB = VDD/55")
+    grid.res("RDS", "VA", "VB", STEP_LENGTH, "VA-VB = VDD/68")
     grid.res("RD2", "VB", "VSS", DIVIDER_LENGTH)
 
     # trim pairs
     for bit in range(6):
         count = 2 ** bit
-        control, complement = f"TRIM{bit}", f"TRIMB{bit}"
         first = bit == 0
-        grid.inverter(f"MI{bit}", control, complement, note="trim complements" if first else "")
-        grid.transmission_gate(f"SA{bit}H", "VA", f"GA{bit}", control, complement,
-                               "gates swap, so the pair's own offset cancels" if first else "")
-        grid.transmission_gate(f"SA{bit}L", "VB", f"GA{bit}", complement, control)
-        grid.transmission_gate(f"SB{bit}H", "VA", f"GB{bit}", complement, control)
-        grid.transmission_gate(f"SB{bit}L", "VB", f"GB{bit}", control, complement)
-        grid.units(f"MT{bit}", count, "nfet_01v8", f"TK{bit}", "NB", "VSS", TAIL_WIDTH, TAIL_LENGTH,
-                   f"bit {bit}, {count} units" if bit else "bit 0, one unit")
-        grid.units(f"MA{bit}", count, "nfet_01v8_lvt", "PA", f"GA{bit}", f"TK{bit}", UNIT_WIDTH, UNIT_LENGTH,
-                   "same unit as M1, so gm/I matches" if first else "")
-        grid.units(f"MB{bit}", count, "nfet_01v8_lvt", "PB", f"GB{bit}", f"TK{bit}", UNIT_WIDTH, UNIT_LENGTH)
-    grid.units("MTF", 1, "nfet_01v8", "TKF", "NB", "VSS", TAIL_WIDTH, TAIL_LENGTH, "half step, centres code 32")
-    grid.units("MAF", 1, "nfet_01v8_lvt", "PA", "VB", "TKF", UNIT_WIDTH, UNIT_LENGTH)
-    grid.units("MBF", 1, "nfet_01v8_lvt", "PB", "VA", "TKF", UNIT_WIDTH, UNIT_LENGTH)
+        grid.rail_driver(f"MDA{bit}", f"TRIM{bit}", f"GA{bit}", "VA", "VB",
+                         "gates swap, so the pair's own offset cancels. Wide, since a weak driver at ss_cold lets the preamp swing kick the gates for hundreds of ns" if first else "")
+        grid.rail_driver(f"MDB{bit}", f"TRIM{bit}", f"GB{bit}", "VB", "VA")
+        grid.tails(f"MT{bit}", count, f"TK{bit}", f"bit {bit}, {count} units" if bit else "bit 0, one unit")
+        grid.inputs(f"MA{bit}", count, "PA", f"GA{bit}", f"TK{bit}", "same unit as M1, so gm/I matches" if first else "")
+        grid.inputs(f"MB{bit}", count, "PB", f"GB{bit}", f"TK{bit}")
+    grid.tails("MTF", 1, "TKF", "half step, centres code 32")
+    grid.inputs("MAF", 1, "PA", "VB", "TKF")
+    grid.inputs("MBF", 1, "PB", "VA", "TKF")
 
     # latch
     grid.inverter("MIC", "CLK", "CKB", nwidth=0.84, pwidth=1.68)
-    grid.mos("MS0", "nfet_01v8", "SX", "CKB", "VSS", "VSS", 0.5, 0.5,
-             "weak latch tail, slow integration before regeneration")
+    grid.mos("MS0", "nfet_01v8", "SX", "CKB", "VSS", "VSS", 2, 0.15,
+             "latch tail, strong so the latch regenerates at once")
     grid.mos("MS1", "nfet_01v8", "SP", "PA", "SX", "VSS", 4, 0.5, "latch input, offset shrinks by the preamp gain")
     grid.mos("MS2", "nfet_01v8", "SQ", "PB", "SX", "VSS", 4, 0.5)
     grid.mos("MS3", "nfet_01v8", "LA", "LB", "SP", "VSS", 1, 0.15)
     grid.mos("MS4", "nfet_01v8", "LB", "LA", "SQ", "VSS", 1, 0.15)
     grid.mos("MS5", "pfet_01v8", "LA", "LB", "VDD", "VDD", 1, 0.15)
     grid.mos("MS6", "pfet_01v8", "LB", "LA", "VDD", "VDD", 1, 0.15)
+    grid.mim("CRA", "LA", "VSS", 4, "slows regeneration to a few ns")
+    grid.mim("CRB", "LB", "VSS", 4)
     grid.mos("MR1", "pfet_01v8", "LA", "CKB", "VDD", "VDD", 0.42, 0.15, "reset while CLK is high")
     grid.mos("MR2", "pfet_01v8", "LB", "CKB", "VDD", "VDD", 0.42, 0.15)
     grid.mos("MR3", "pfet_01v8", "SP", "CKB", "VDD", "VDD", 0.42, 0.15)
