@@ -10,12 +10,13 @@ PORTS = "VDD VSS INP INN CLK OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ICMP".split
 FINGER = 1
 UNIT_FINGERS = 8
 TAIL_FINGER = 2
+INPUT_LENGTH = 0.15
 TAIL_LENGTH = 4
 TAIL_UNIT_FINGERS = 4
 LARGEST = 8
 LOAD_LENGTH = 107
 DIVIDER_LENGTH = 1328
-STEP_LENGTH = 38
+STEP_LENGTH = 31
 LOAD_SIDE = 5
 
 
@@ -57,7 +58,7 @@ class Grid:
         self.units(prefix, count, "nfet_01v8", drain, "NB", "VSS", TAIL_FINGER, TAIL_UNIT_FINGERS, TAIL_LENGTH, note)
 
     def inputs(self, prefix, count, drain, gate, source, note=""):
-        self.units(prefix, count, "nfet_01v8_lvt", drain, gate, source, FINGER, UNIT_FINGERS, 1, note)
+        self.units(prefix, count, "nfet_01v8_lvt", drain, gate, source, FINGER, UNIT_FINGERS, INPUT_LENGTH, note)
 
     def rail_driver(self, name, control, output, high, low, note=""):
         """Output on rail high while control is high, on rail low otherwise"""
@@ -111,7 +112,7 @@ def main(path):
 
     # trim reference
     grid.res("RD1", "VDD", "VA", DIVIDER_LENGTH, "divider, 0.6 uA")
-    grid.res("RDS", "VA", "VB", STEP_LENGTH, "VA-VB = VDD/68")
+    grid.res("RDS", "VA", "VB", STEP_LENGTH, "VA-VB = VDD/83")
     grid.res("RD2", "VB", "VSS", DIVIDER_LENGTH)
 
     # trim pairs

@@ -39,3 +39,17 @@ Each entry is a failure met while the converter was designed, with its symptom, 
 **Fine array dead at ss_cold.** Symptom: at ss_cold both end-segment conversions gave codes 63 and 64, and the array tops sat 60 mV below VCM while they were reset. Cause: standard-threshold transmission gates barely conduct at mid-rail on 1.62 V at -40 C (PMOS threshold about 1.1 V), so the top reset and the bus switches stayed almost open. Fix: every switch of the fine arrays uses low-threshold devices (nfet_01v8_lvt at L = 0.15 um, pfet_01v8_lvt at L = 0.35 um), after which the same conversion gives the expected code at ss_cold.
 
 **Bias start-up device has no valid ss model.** Symptom: plain ngspice stops at the ss corner with a non-positive Pclm in the start-up pull-up. Cause: pfet_01v8 at W = 0.42 um, L = 20 um falls in a model bin whose ss parameters are broken. Fix: W = 0.5 um, which checks clean.
+
+## Comparator and offset trim
+
+**Trim step changed with device width.** Symptom: the step between trim codes 31 and 32 was 2.2 times the others. Cause: ngspice picks the model bin by total width, so a wide device does not match its unit. Fix: every ratioed device is a fingered multiple of one finger size, with every device in the same width bin.
+
+**Decisions depended on the previous one.** Cause: the set-reset gates loaded the two latch nodes differently with the stored state. Fix: buffer inverters ahead of a NOR set-reset latch.
+
+**Slow recovery after a large input.** Symptom: a 1 mV input 500 ns after a 100 mV one was decided wrongly, with a time constant of about 240 ns. Cause: the input units were 64 um wide where 1 um fingers were meant, so 4096 um^2 of gate a side loaded the preamp and its tail. At ss_cold the weak trim gate drivers also let the preamp swing kick the trim pair gates. Fix: smaller input units and two-device rail drivers for the trim gates; the preamp time constant is now about 30 ns.
+
+**Latch resolved wrongly by the simulator.** Symptom: decisions of 0.2 to 1 mV were wrong at every corner at the default reltol of 1e-3, and the flip point moved with the time step. Fix: a stronger latch tail and 16 um^2 MIM capacitors on the latch nodes slow regeneration to a few ns, and every bench runs at reltol 1e-4, which costs about 1.7 times the CPU time.
+
+**Trim step at x too large.** Symptom: the offset bench measured 20 to 27 mV a code at x with the first input pair, and 3.7 to 3.9 mV with 512 um^2 a side. Cause: the input pair's gate capacitance is part of Cp, so a step counts 2 (1 + Cp/32C) times at x, up to five times here. Fix: input units at L = 0.15 um (77 um^2 a side) and a smaller divider step. Because the divider runs from VDD, the step still spreads by about 1.5 times from ss_cold to ff_hot.
+
+**Offset search read stale results.** Symptom: after a new transient every trial read the same output, and a new trim code had no effect. Cause: a `stop` from the previous run stayed set, and `reset` reloads the deck, undoing earlier `alter` commands. Fix: `delete all` and `reset` before each run, then apply the trim code and level.
