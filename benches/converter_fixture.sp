@@ -1,13 +1,14 @@
 * Converter testbench fixture
 
-* Map pins: logic levels that follow the supply and step once, from first to second at change
+* Map pins: logic levels that follow the supply and step once, from first to second at change.
+* Braces in a B-source are pasted in as bare expressions, so each one sits in parentheses.
 .subckt mapsource VDD B5 B4 B3 B2 B1 B0 first=16 second=16 change=1
-b5 B5 0 v = v(VDD) * ({(floor(first/32)-2*floor(first/64))} + {(floor(second/32)-2*floor(second/64))-(floor(first/32)-2*floor(first/64))} * min(1, max(0, (time - {change}) / 2n)))
-b4 B4 0 v = v(VDD) * ({(floor(first/16)-2*floor(first/32))} + {(floor(second/16)-2*floor(second/32))-(floor(first/16)-2*floor(first/32))} * min(1, max(0, (time - {change}) / 2n)))
-b3 B3 0 v = v(VDD) * ({(floor(first/8)-2*floor(first/16))} + {(floor(second/8)-2*floor(second/16))-(floor(first/8)-2*floor(first/16))} * min(1, max(0, (time - {change}) / 2n)))
-b2 B2 0 v = v(VDD) * ({(floor(first/4)-2*floor(first/8))} + {(floor(second/4)-2*floor(second/8))-(floor(first/4)-2*floor(first/8))} * min(1, max(0, (time - {change}) / 2n)))
-b1 B1 0 v = v(VDD) * ({(floor(first/2)-2*floor(first/4))} + {(floor(second/2)-2*floor(second/4))-(floor(first/2)-2*floor(first/4))} * min(1, max(0, (time - {change}) / 2n)))
-b0 B0 0 v = v(VDD) * ({(floor(first/1)-2*floor(first/2))} + {(floor(second/1)-2*floor(second/2))-(floor(first/1)-2*floor(first/2))} * min(1, max(0, (time - {change}) / 2n)))
+b5 B5 0 v = v(VDD) * (({(floor(first/32)-2*floor(first/64))}) + ({(floor(second/32)-2*floor(second/64))-(floor(first/32)-2*floor(first/64))}) * min(1, max(0, (time - {change}) / 2n)))
+b4 B4 0 v = v(VDD) * (({(floor(first/16)-2*floor(first/32))}) + ({(floor(second/16)-2*floor(second/32))-(floor(first/16)-2*floor(first/32))}) * min(1, max(0, (time - {change}) / 2n)))
+b3 B3 0 v = v(VDD) * (({(floor(first/8)-2*floor(first/16))}) + ({(floor(second/8)-2*floor(second/16))-(floor(first/8)-2*floor(first/16))}) * min(1, max(0, (time - {change}) / 2n)))
+b2 B2 0 v = v(VDD) * (({(floor(first/4)-2*floor(first/8))}) + ({(floor(second/4)-2*floor(second/8))-(floor(first/4)-2*floor(first/8))}) * min(1, max(0, (time - {change}) / 2n)))
+b1 B1 0 v = v(VDD) * (({(floor(first/2)-2*floor(first/4))}) + ({(floor(second/2)-2*floor(second/4))-(floor(first/2)-2*floor(first/4))}) * min(1, max(0, (time - {change}) / 2n)))
+b0 B0 0 v = v(VDD) * (({(floor(first/1)-2*floor(first/2))}) + ({(floor(second/1)-2*floor(second/2))-(floor(first/1)-2*floor(first/2))}) * min(1, max(0, (time - {change}) / 2n)))
 .ends mapsource
 
 * Supply profile from 0 to 1: it starts at rampstart and reaches 1 at tramp, falls

@@ -43,7 +43,8 @@ listed in ``signoff/pending`` or awaits a part that is not built yet.
      - Serious
      - Trim step 1.3 to 2.0 mV at x over Cp and corners, range at least
        40 mV.
-     - ``offset`` bench at every corner.
+     - ``offset`` bench at every corner (trimmed row met; the step is
+       1.6 to 2.5 mV at x, so its budget stays open).
    * - R5
      - An NMOS buffer input is cut off at 0.6 V at ss_cold, a PMOS one at
        1.2 V on 1.62 V.

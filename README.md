@@ -15,20 +15,29 @@ controller --> sky130_fd_sc_hd drivers --> every switch <-----------------------
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, simulated in ngspice by `signoff sim signoff/mysplin.toml BENCH --corner CORNER`. No block is drawn yet, so no figure comes from an extracted layout, and the real-number model does not exist yet.
+Every figure below comes from the schematic with estimated wire loads, simulated in ngspice by `signoff sim signoff/mysplin.toml BENCH --corner CORNER` on the committed circuits, except where the run column says that an earlier comparator was used. No block is drawn yet, so no figure comes from an extracted layout, and the real-number model does not exist yet.
 
-| Figure | Value | Limit | Bench | Corner |
-|---|---|---|---|---|
-| Code error, record of 8 conversions with a map change | see below | ±1 LSB | record | tt |
-| Code error, both end segments of map 8/28/56 | 0, 0 LSB | ±1 LSB | convert | tt |
-| Total power, references and controller estimate included | 196 uW | 350 uW | power | tt |
-| Driver differential phase margin | 74.8 deg | 60 deg | ota_loop | tt |
-| Driver common-mode phase margin | 71.8 deg | 55 deg | ota_loop | tt |
-| Driver settling to 1 mV of a 1.6 V step | 427 ns | 1000 ns | ota_step | tt |
-| Driver PSRR at 100 kHz, worst of 20 samples | 70.9 dB | 50 dB | ota_psrr | tt |
-| Reference buffer phase margin, worst of 0.6, 0.9 and 1.2 V | 73.3 deg | 60 deg | refbuf_loop | tt |
+| Figure | Value | Limit | Bench | Corner | Run |
+|---|---|---|---|---|---|
+| Code error, record of 8 conversions with a map change | 0 LSB, all 8 | ±1 LSB | record | tt | final |
+| Code error, three DC inputs in linear mode | 0 LSB | ±1 LSB | dc_linear | ss_cold, ff_hot | final |
+| Code error, three DC inputs in map 16/24/32 | 0 LSB | ±1 LSB | dc_pwl | ff_hot | final |
+| Offset at x after trim, 20 samples | -0.88 to 0.93 mV | ±1.5 mV | offset | tt | final |
+| Offset at x after trim, 20 samples | -0.85 to 0.60 mV | ±1.5 mV | offset | ss_cold | final |
+| Offset at x after trim, 20 samples | -1.10 to 1.13 mV | ±1.5 mV | offset | ff_hot | final |
+| Code error, both end segments of map 8/28/56 | 0 LSB | ±1 LSB | convert | tt, ss_cold, ff_hot | earlier comparator |
+| Code shift under 62 to 99 mVpp ripple with 1 ns edges | 0 LSB | ±1 LSB | ripple | tt, ss_cold, ff_hot | earlier comparator |
+| Bias current, slow ramp over fast ramp | 1.00 | 0.9 to 1.1 | startup | tt, ss_cold, ff_hot | earlier comparator |
+| Clocks from conversion start to VALID | 15 | 16 | startup | tt, ss_cold, ff_hot | earlier comparator |
+| Total power, references and controller estimate included | 196 uW | 350 uW | power | tt | earlier comparator |
+| Driver differential phase margin | 74.8 deg | 60 deg | ota_loop | tt | final |
+| Driver common-mode phase margin | 71.8 deg | 55 deg | ota_loop | tt | final |
+| Driver settling to 1 mV of a 1.6 V step | 427 ns | 1000 ns | ota_step | tt | final |
+| Driver PSRR at 100 kHz, worst of 20 samples | 70.9 dB | 50 dB | ota_psrr | tt | final |
+| Reference buffer phase margin, worst of 0.6, 0.9 and 1.2 V | 73.3 deg | 60 deg | refbuf_loop | tt | final |
+| Buffer L minus H offset, sigma of 20 samples | 2.1 mV | 0.8 mV | refbuf_offset | tt | final, open |
 
-The whole table at every corner, with the rows still open, is printed by `make check` and written to `build/signoff/mysplin/`.
+The controller's power is an estimate of 10 uA at 1.8 V, because the co-simulated controller draws no current. `make check` prints every row at every corner, and the rows that are still open stand in `signoff/pending` with their reasons.
 
 ## Quick start
 

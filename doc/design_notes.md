@@ -53,3 +53,23 @@ Each entry is a failure met while the converter was designed, with its symptom, 
 **Trim step at x too large.** Symptom: the offset bench measured 20 to 27 mV a code at x with the first input pair, and 3.7 to 3.9 mV with 512 um^2 a side. Cause: the input pair's gate capacitance is part of Cp, so a step counts 2 (1 + Cp/32C) times at x, up to five times here. Fix: input units at L = 0.15 um (77 um^2 a side) and a smaller divider step. Because the divider runs from VDD, the step still spreads by about 1.5 times from ss_cold to ff_hot.
 
 **Offset search read stale results.** Symptom: after a new transient every trial read the same output, and a new trim code had no effect. Cause: a `stop` from the previous run stayed set, and `reset` reloads the deck, undoing earlier `alter` commands. Fix: `delete all` and `reset` before each run, then apply the trim code and level.
+
+**Record bench read the second map from the start.** Symptom: the first four conversions of `record` reported map 24/48/56 instead of 24/32/40. Cause: ngspice pastes a braced expression into a B-source without parentheses, so `{a} + {b - c} * ramp` became `a + b - c * ramp`. Fix: every braced term of the map sources sits in its own parentheses, and a short check deck showed the step at the change time.
+
+**Offset search level.** The trim search drives the VREFL bus from a bench source through 1 kOhm, in place of the thermometer DAC and its buffer, because it needs levels finer than the 12.5 mV DAC step. Every other block of the signal path is the converter's own.
+
+## CPU time of the benches
+
+Each figure is the single-threaded ngspice time that the deck's `rusage` printed (or, for the offset search, that the script reported for each sample), from `signoff sim` runs on this machine. The runs marked final use the committed circuits with reltol 1e-4 and a 20 ns time-step cap. The others were made on the way, with the earlier comparator at the default reltol, and are expected to take about 1.7 times longer now. Benches not listed take a few seconds.
+
+| Bench | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|
+| record (8 conversions) | 693 s | not run | not run | final |
+| dc_linear (3 conversions) | 203 s | 318 s | 294 s | tt earlier, others final |
+| dc_pwl (3 conversions) | 220 s, 371 s at reltol 1e-4 | 153 s | 300 s | ff_hot final, others earlier |
+| convert (2 conversions) | about 120 s | 109 s | 169 s | earlier |
+| startup (two ramps, two conversions) | 331 s | 327 s | 303 s | earlier |
+| ripple (3 conversions) | 531 s | not recorded | not recorded | earlier |
+| offset, each of 20 samples | 10 to 38 s | 12 to 30 s | 10 to 39 s | final |
+
+One conversion takes about 87 s at tt in the final record run, within the 1.5 minutes of the CPU budget. The offset search exceeds its 30 s a sample for samples with a large raw offset, which need more trim runs.
