@@ -14,12 +14,12 @@ rsupply vdd_src vdd 1
 
 .control
 set num_threads=1
-save v(vdd_src) i(vsupply) v(refp_src) i(vrefp_src) v(refn_src) i(vrefn_src) v(cm_src) i(vcm_src) v(valid)
+save v(vdd_src) i(vsupply) v(refp_src) i(brefp) v(refn_src) i(brefn) v(cm_src) i(bcm)
 tran 20n 19u
 let supply_w = -v(vdd_src) * i(vsupply)
-let refp_w = abs(v(refp_src) * i(vrefp_src))
-let refn_w = abs(v(refn_src) * i(vrefn_src))
-let cm_w = abs(v(cm_src) * i(vcm_src))
+let refp_w = abs(v(refp_src) * i(brefp))
+let refn_w = abs(v(refn_src) * i(brefn))
+let cm_w = abs(v(cm_src) * i(bcm))
 meas tran supply_avg avg supply_w from=2.5u to=18.5u
 meas tran refp_avg avg refp_w from=2.5u to=18.5u
 meas tran refn_avg avg refn_w from=2.5u to=18.5u

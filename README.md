@@ -15,29 +15,30 @@ controller --> sky130_fd_sc_hd drivers --> every switch <-----------------------
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, simulated in ngspice by `signoff sim signoff/mysplin.toml BENCH --corner CORNER` on the committed circuits, except where the run column says that an earlier comparator was used. No block is drawn yet, so no figure comes from an extracted layout, and the real-number model does not exist yet.
+Every figure below comes from the schematic with estimated wire loads, from the whole `signoff run` of CI (`make check`) on the committed circuits. Worst means the worst value over the corners tt, ss_cold and ff_hot, and over 20 fixed-seed mismatch samples where a row has them. No block is drawn yet, so no figure comes from an extracted layout, and the real-number model does not exist yet.
 
-| Figure | Value | Limit | Bench | Corner | Run |
-|---|---|---|---|---|---|
-| Code error, record of 8 conversions with a map change | 0 LSB, all 8 | ±1 LSB | record | tt | final |
-| Code error, three DC inputs in linear mode | 0 LSB | ±1 LSB | dc_linear | ss_cold, ff_hot | final |
-| Code error, three DC inputs in map 16/24/32 | 0 LSB | ±1 LSB | dc_pwl | ff_hot | final |
-| Offset at x after trim, 20 samples | -0.88 to 0.93 mV | ±1.5 mV | offset | tt | final |
-| Offset at x after trim, 20 samples | -0.85 to 0.60 mV | ±1.5 mV | offset | ss_cold | final |
-| Offset at x after trim, 20 samples | -1.10 to 1.13 mV | ±1.5 mV | offset | ff_hot | final |
-| Code error, both end segments of map 8/28/56 | 0 LSB | ±1 LSB | convert | tt, ss_cold, ff_hot | earlier comparator |
-| Code shift under 62 to 99 mVpp ripple with 1 ns edges | 0 LSB | ±1 LSB | ripple | tt, ss_cold, ff_hot | earlier comparator |
-| Bias current, slow ramp over fast ramp | 1.00 | 0.9 to 1.1 | startup | tt, ss_cold, ff_hot | earlier comparator |
-| Clocks from conversion start to VALID | 15 | 16 | startup | tt, ss_cold, ff_hot | earlier comparator |
-| Total power, references and controller estimate included | 196 uW | 350 uW | power | tt | earlier comparator |
-| Driver differential phase margin | 74.8 deg | 60 deg | ota_loop | tt | final |
-| Driver common-mode phase margin | 71.8 deg | 55 deg | ota_loop | tt | final |
-| Driver settling to 1 mV of a 1.6 V step | 427 ns | 1000 ns | ota_step | tt | final |
-| Driver PSRR at 100 kHz, worst of 20 samples | 70.9 dB | 50 dB | ota_psrr | tt | final |
-| Reference buffer phase margin, worst of 0.6, 0.9 and 1.2 V | 73.3 deg | 60 deg | refbuf_loop | tt | final |
-| Buffer L minus H offset, sigma of 20 samples | 2.1 mV | 0.8 mV | refbuf_offset | tt | final, open |
+| Figure | Worst | Limit | Bench | Corners |
+|---|---|---|---|---|
+| Code error, record of 8 conversions across every segment with a map change | 0 LSB | ±1 LSB | record | tt |
+| Code error, three DC inputs in linear mode | 0 LSB | ±1 LSB | dc_linear | all |
+| Code error, three DC inputs in map 16/24/32 | 0 LSB | ±1 LSB | dc_pwl | all |
+| Code error, both end segments of map 8/28/56 | 0 LSB | ±1 LSB | convert | all |
+| Offset at x after trim | 1.13 mV | ±1.5 mV | offset | all, 20 samples |
+| Offset at x at trim code 32 (printed) | -57 to 53 mV | none | offset | all, 20 samples |
+| Code shift under 63 to 85 mVpp supply ripple with 1 ns edges | 0 LSB | ±1 LSB | ripple | all |
+| Rippled supply range | 1.625 V to 1.970 V | 1.62 V to 1.98 V | ripple | all |
+| Bias current, slow ramp over fast ramp, and each over the live operating point | 1.00 | 0.9 to 1.1 | startup | all |
+| Clocks from conversion start to VALID | 15 | 16 | startup | all |
+| Total power, references and controller estimate included | 196 uW | 350 uW | power | tt |
+| Driver differential phase margin | 68.9 deg | 60 deg | ota_loop | all |
+| Driver common-mode phase margin | 65.5 deg | 55 deg | ota_loop | all |
+| Driver settling to 1 mV of a 1.6 V step | 568 ns | 1000 ns | ota_step | all |
+| Driver PSRR at 100 kHz | 66.6 dB | 50 dB | ota_psrr | all, 20 samples |
+| Driver PSRR at 1 MHz (stretch, unmet) | 47.7 dB | 50 dB | ota_psrr | all, 20 samples |
+| Reference buffer phase margin with the P array | 72.0 deg | 60 deg | refbuf_loop | all |
+| Buffer L minus H offset, sigma (open) | 2.1 mV | 0.8 mV | refbuf_offset | all, 20 samples |
 
-The controller's power is an estimate of 10 uA at 1.8 V, because the co-simulated controller draws no current. `make check` prints every row at every corner, and the rows that are still open stand in `signoff/pending` with their reasons.
+The power figure comes from a separate `signoff sim` run of the power bench at tt, because that bench failed in the CI run on a stale probe name that has since been fixed. The controller's share of the power is an estimate of 10 uA at 1.8 V, because the co-simulated controller draws no current. The rows that are still open stand in `signoff/pending` with their reasons.
 
 ## Quick start
 

@@ -60,16 +60,17 @@ Each entry is a failure met while the converter was designed, with its symptom, 
 
 ## CPU time of the benches
 
-Each figure is the single-threaded ngspice time that the deck's `rusage` printed (or, for the offset search, that the script reported for each sample), from `signoff sim` runs on this machine. The runs marked final use the committed circuits with reltol 1e-4 and a 20 ns time-step cap. The others were made on the way, with the earlier comparator at the default reltol, and are expected to take about 1.7 times longer now. Benches not listed take a few seconds.
+Each figure is the time of one single-threaded ngspice run, as printed by the deck's `rusage` (or, for the offset search, by the script for each sample), taken from the whole `signoff run` of CI in a fresh clone on this 8-core machine, with every bench at reltol 1e-4 and a 20 ns time-step cap. Runs shared the cores, so a figure is close to the CPU time of its run. Benches not listed take a few seconds.
 
-| Bench | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|
-| record (8 conversions) | 693 s | not run | not run | final |
-| dc_linear (3 conversions) | 203 s | 318 s | 294 s | tt earlier, others final |
-| dc_pwl (3 conversions) | 220 s, 371 s at reltol 1e-4 | 153 s | 300 s | ff_hot final, others earlier |
-| convert (2 conversions) | about 120 s | 109 s | 169 s | earlier |
-| startup (two ramps, two conversions) | 331 s | 327 s | 303 s | earlier |
-| ripple (3 conversions) | 531 s | not recorded | not recorded | earlier |
-| offset, each of 20 samples | 10 to 38 s | 12 to 30 s | 10 to 39 s | final |
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| record (8 conversions) | 599 s | not run (tt row) | not run (tt row) |
+| dc_linear (3 conversions) | 263 s | 253 s | 225 s |
+| dc_pwl (3 conversions) | 237 s | 236 s | 221 s |
+| convert (2 conversions) | 168 s | 175 s | 149 s |
+| startup (two ramps, two conversions) | 285 s | 263 s | 234 s |
+| ripple (3 conversions and the bank) | 628 s | 602 s | 606 s |
+| power (1 conversion) | 93 s | not run (tt row) | not run (tt row) |
+| offset, each of 20 samples | 9 to 28 s | 10 to 26 s | 9 to 29 s |
 
-One conversion takes about 87 s at tt in the final record run, within the 1.5 minutes of the CPU budget. The offset search exceeds its 30 s a sample for samples with a large raw offset, which need more trim runs.
+One conversion takes about 75 s at tt in the record run, within the 1.5 minutes of the CPU budget, and the offset search stays within 30 s a sample. The whole `signoff run` took 19 minutes of wall time on 8 cores.
