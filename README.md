@@ -38,7 +38,7 @@ Every figure below comes from the schematic with estimated wire loads, from the 
 | Reference buffer phase margin with the P array | 72.0 deg | 60 deg | refbuf_loop | all |
 | Buffer L minus H offset, sigma (open) | 2.1 mV | 0.8 mV | refbuf_offset | all, 20 samples |
 
-The power figure comes from a separate `signoff sim` run of the power bench at tt, because that bench failed in the CI run on a stale probe name that has since been fixed. The controller's share of the power is an estimate of 10 uA at 1.8 V, because the co-simulated controller draws no current. The rows that are still open stand in `signoff/pending` with their reasons.
+The controller's share of the power is an estimate of 10 uA at 1.8 V, because the co-simulated controller draws no current. The rows that are still open stand in `signoff/pending` with their reasons.
 
 ## Quick start
 

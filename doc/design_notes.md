@@ -56,6 +56,8 @@ Each entry is a failure met while the converter was designed, with its symptom, 
 
 **Record bench read the second map from the start.** Symptom: the first four conversions of `record` reported map 24/48/56 instead of 24/32/40. Cause: ngspice pastes a braced expression into a B-source without parentheses, so `{a} + {b - c} * ramp` became `a + b - c * ramp`. Fix: every braced term of the map sources sits in its own parentheses, and a short check deck showed the step at the change time.
 
+**Power bench lost its reference currents.** Symptom: the power bench failed in CI on a missing vector. Cause: the bench references became B-sources so that they can follow a supply profile, and the deck still probed the old voltage sources. Fix: the deck probes the B-sources' currents.
+
 **Offset search level.** The trim search drives the VREFL bus from a bench source through 1 kOhm, in place of the thermometer DAC and its buffer, because it needs levels finer than the 12.5 mV DAC step. Every other block of the signal path is the converter's own.
 
 ## CPU time of the benches
