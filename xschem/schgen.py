@@ -54,20 +54,15 @@ class Schematic:
             self.text(note, x + 40, y - 10)
 
     def res(self, name, x, y, plus, minus, body, width, length, note=""):
-        self.lines.append(
-            f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 {{name={name} W={width} L={length} "
-            f"model=res_high_po spiceprefix=X mult=1}}"
-        )
-        self.label(x, y - 30, plus)
-        self.label(x, y + 30, minus)
-        self.label(x - 20, y, body)
-        if note:
-            self.text(note, x + 40, y - 10)
+        self.resistor("res_high_po", f"W={width} L={length}", name, x, y, plus, minus, body, note)
 
     def res_narrow(self, name, x, y, plus, minus, body, length, note=""):
+        self.resistor("res_high_po_0p35", f"L={length}", name, x, y, plus, minus, body, note)
+
+    def resistor(self, model, size, name, x, y, plus, minus, body, note):
         self.lines.append(
-            f"C {{sky130_fd_pr/res_high_po_0p35.sym}} {x} {y} 0 0 {{name={name} L={length} "
-            f"model=res_high_po_0p35 spiceprefix=X mult=1}}"
+            f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} {size} "
+            f"model={model} spiceprefix=X mult=1}}"
         )
         self.label(x, y - 30, plus)
         self.label(x, y + 30, minus)
