@@ -33,6 +33,15 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 schematics:
 	@for script in xschem/generate_*.py; do echo "python3 $$script"; python3 $$script || exit 1; done
 
+# Compare the hand-drawn ota with the netlist of its former generator
+.PHONY: redraw-check
+redraw-check: $(BUILD)/xschem/ota.spice
+	@mkdir -p $(BUILD)/redraw
+	netgen -batch lvs "tests/cases/ota_generated.spice ota" "$(BUILD)/xschem/ota.spice ota" \
+	  $(PDK_ROOT)/$(PDK)/libs.tech/netgen/$(PDK)_setup.tcl $(BUILD)/redraw/ota.out > $(BUILD)/redraw/ota.log 2>&1
+	@grep -q "Circuits match uniquely" $(BUILD)/redraw/ota.out || { echo "ota: netlists differ"; tail -20 $(BUILD)/redraw/ota.out; exit 1; }
+	@echo "ota: the drawn schematic matches the generated netlist"
+
 # Measurement tests
 test:
 	python3 -m pytest -q tests
