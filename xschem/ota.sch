@@ -124,15 +124,17 @@ C {lab_pin.sym} 270 100 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} 210 40 0 0 {name=l7 lab=NREF}
 T {NREF diode, 2 uA,
 unit of every sink} 150 150 0 0 0.2 0.2 {}
-T {first stage} 600 -560 0 0 0.4 0.4 {}
+T {first stage} 600 -610 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -400 0 1 {name=ML1 L=4 W=24 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 0 {name=l8 lab=VDD}
 C {lab_pin.sym} 620 -400 0 0 {name=l9 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -400 0 0 {name=ML2 L=4 W=24 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 -430 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 740 -400 0 1 {name=l11 lab=VDD}
-T {loads, 5 uA each, all of it
-set by CMFB, 96 um2 for offset} 590 -530 0 0 0.2 0.2 {}
+T {ML1, ML2: 5 uA each, all of it set by CMFB, 96 um2 for offset
+MC1, MC2: short cascodes, for a high pole at X1 and X2
+MCB: 1 uA and 8 um long, so VCASN rides on TAIL and the
+pair's Vds tracks the input common mode} 590 -560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -330 0 0 {name=l12 lab=X1}
 C {lab_pin.sym} 740 -330 0 1 {name=l13 lab=X2}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 -250 0 1 {name=MC1 L=0.5 W=12 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -140,13 +142,8 @@ C {lab_pin.sym} 620 -250 0 0 {name=l14 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 -250 0 0 {name=MC2 L=0.5 W=12 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 -250 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 680 -250 0 1 {name=l16 lab=VCASN}
-T {cascodes, short
-for a high pole} 560 -190 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 -160 0 0 {name=MCB L=8 W=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 -160 0 1 {name=l17 lab=VSS}
-T {1 uA, long, so VCASN rides on
-TAIL and the pair's Vds tracks
-the input common mode} 700 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -60 0 0 {name=M1 L=2 W=32 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -60 0 1 {name=l18 lab=VSS}
 C {ipin.sym} 560 -60 0 0 {name=p3 lab=INP}
@@ -154,21 +151,21 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 -60 0 1 {name=M2 L=2 W=32 nf=1 ad="'int((
 C {lab_pin.sym} 740 -60 0 0 {name=l19 lab=VSS}
 C {ipin.sym} 800 -60 2 0 {name=p4 lab=INN}
 T {input pair, 64 um2
-a side for offset} 560 -20 0 1 0.2 0.2 {}
+a side for offset} 600 20 0 1 0.2 0.2 {}
 C {lab_pin.sym} 620 0 0 0 {name=l20 lab=TAIL}
 C {sky130_fd_pr/nfet_01v8.sym} 660 80 0 0 {name=MT L=2 W=22 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 80 0 0 {name=l21 lab=NREF}
 C {lab_pin.sym} 680 110 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 680 80 0 1 {name=l23 lab=VSS}
 T {tail, 11 uA, 1 uA of it
-to the cascode bias} 700 100 0 0 0.2 0.2 {}
+to the cascode bias} 700 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -400 0 0 {name=MPC L=4 W=2.0 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 -430 0 1 {name=l24 lab=VDD}
 C {lab_pin.sym} 1060 -400 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 1020 -400 0 0 {name=l26 lab=IREF}
 C {lab_pin.sym} 1060 -370 0 1 {name=l27 lab=VCASN}
 T {cascode bias, 1 uA} 1000 -350 0 0 0.2 0.2 {}
-T {second stage} 380 -560 0 0 0.4 0.4 {}
+T {second stage} 380 -610 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -400 0 1 {name=MO1 L=1 W=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 -430 0 0 {name=l28 lab=VDD}
 C {lab_pin.sym} 480 -400 0 0 {name=l29 lab=VDD}
@@ -177,9 +174,9 @@ C {sky130_fd_pr/res_high_po.sym} 540 -270 0 0 {name=RZ1 W=0.35 L=14 model=res_hi
 C {lab_pin.sym} 520 -270 0 0 {name=l30 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -170 0 0 {name=CC1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 T {zero nulling,
-about 13 kOhm} 420 -300 0 0 0.2 0.2 {}
+about 13 kOhm} 290 -300 0 0 0.2 0.2 {}
 T {Miller, about 1.8 pF,
-bottom plate on OUTP} 400 -190 0 0 0.2 0.2 {}
+bottom plate on OUTP} 290 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 80 0 1 {name=MS1 L=2 W=28 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 80 0 1 {name=l31 lab=NREF}
 C {lab_pin.sym} 480 110 0 0 {name=l32 lab=VSS}
@@ -197,7 +194,7 @@ C {lab_pin.sym} 840 80 0 0 {name=l37 lab=NREF}
 C {lab_pin.sym} 880 110 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 880 80 0 1 {name=l39 lab=VSS}
 C {opin.sym} 960 -110 0 0 {name=p6 lab=OUTN}
-T {common-mode feedback} 1180 -560 0 0 0.4 0.4 {}
+T {common-mode feedback} 1180 -610 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 -400 0 1 {name=MED2 L=4 W=12 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -430 0 0 {name=l40 lab=VDD}
 C {lab_pin.sym} 1220 -400 0 0 {name=l41 lab=VDD}
@@ -219,14 +216,14 @@ C {sky130_fd_pr/res_high_po.sym} 1220 -160 0 0 {name=RE2 W=0.35 L=22 model=res_h
 C {lab_pin.sym} 1200 -160 0 0 {name=l48 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1340 -160 0 0 {name=RE1 W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1320 -160 0 0 {name=l49 lab=VSS}
-T {degeneration, sets the
-CM loop bandwidth} 1360 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 -100 0 0 {name=l50 lab=ETAIL}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 -20 0 0 {name=MET L=2 W=10 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1240 -20 0 0 {name=l51 lab=NREF}
 C {lab_pin.sym} 1280 10 0 1 {name=l52 lab=VSS}
 C {lab_pin.sym} 1280 -20 0 1 {name=l53 lab=VSS}
-T {error tail, 5 uA} 1180 30 0 0 0.2 0.2 {}
+T {MET: error tail, 5 uA
+RE1, RE2: degeneration, sets
+the CM loop bandwidth} 1150 40 0 0 0.2 0.2 {}
 T {sense, 4 x 100 kOhm a side} 1440 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1460 130 2 0 {name=RS21 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 130 0 1 {name=l54 lab=VSS}
@@ -246,8 +243,8 @@ C {lab_pin.sym} 1660 10 0 1 {name=l60 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1640 -70 2 0 {name=RS14 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1660 -70 0 1 {name=l61 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 100 0 0 {name=CS1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-T {feed-forward, keeps
-CM loop phase} 1740 60 0 0 0.2 0.2 {}
+T {CS1, CS2: feed-forward,
+keeps the CM loop phase} 1660 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1720 -200 0 1 {name=l62 lab=CMS}
 C {lab_pin.sym} 620 -220 0 0 {name=l63 lab=D1}
 C {lab_pin.sym} 740 -220 0 1 {name=l64 lab=D2}
