@@ -42,6 +42,20 @@ redraw-check: $(BUILD)/xschem/ota.spice
 	@grep -q "Circuits match uniquely" $(BUILD)/redraw/ota.out || { echo "ota: netlists differ"; tail -20 $(BUILD)/redraw/ota.out; exit 1; }
 	@echo "ota: the drawn schematic matches the generated netlist"
 
+# Shortest bench of each block at the crossings of the specification's ranges, outside CI
+JOBS ?= 8
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high
+CROSSING_BENCHES := bias_ramp ota_loop ota_step refbuf_loop thermdac_levels convert
+CROSSING_SAMPLED := offset ota_psrr
+.PHONY: crossings
+crossings: all
+	@mkdir -p $(BUILD); status=0; \
+	signoff sim signoff/crossings/mysplin.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	  -j $(JOBS) --out $(BUILD)/crossings > $(BUILD)/crossings.txt 2>&1 || status=1; \
+	signoff sim signoff/crossings/mysplin.toml $(CROSSING_SAMPLED) --corner $(CROSSINGS) --samples 2 \
+	  -j $(JOBS) --out $(BUILD)/crossings_sampled >> $(BUILD)/crossings.txt 2>&1 || status=1; \
+	cat $(BUILD)/crossings.txt; exit $$status
+
 # Measurement tests
 test:
 	python3 -m pytest -q tests

@@ -107,3 +107,84 @@ listed in ``signoff/pending`` or awaits a part that is not built yet.
      - Bank edges of both polarities at 100, 80, 50, 35, 20, 12, 7, 4 and
        2 ns before the fine strobes and 3 ns after them.
      - ``ripple`` bench.
+
+The first converter was reviewed again as it landed, and the fixes were then
+checked against the plan with the figures of its CI run. Findings L1 to L5 come
+from that review, V1, V2 and V5 from the check of its fixes. The rows for L6, L7,
+V3 and V4 belong to the controller, the model and the datasheet, which are not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The array tops, and so the comparator's input common mode, follow x
+       (0.74 V at x = -0.70 V, 1.05 V at x = +0.70 V at ss_cold). A trim found
+       at x = 0 leaves more than 1.5 mV at the ends if the preamp's offset
+       moves by 0.4 mV over that swing.
+     - Serious
+     - A comparator whose offset at x moves by at most 0.3 mV over the range
+       after a trim at x = 0.
+     - Own row ``offset_ends``, 20 samples at every corner.
+   * - L2
+     - The trim divider runs from VDD, so a 50 mV correction found at 1.8 V
+       is off by about 5 mV at x at 1.62 V or 1.98 V, and supply ripple
+       modulates it.
+     - Serious
+     - Trim voltages taken from the references, not from VDD.
+     - Own row ``offset_held`` (trim at 1.8 V, held at 1.62 V and 1.98 V);
+       ``ripple`` bench at a trim code far from 32.
+   * - L3
+     - Raw offset sigma 22.5 mV at x at tt against a trim range of about
+       62 mV, so about one part in 170 cannot be trimmed.
+     - Serious
+     - Dominant contributor named first, then raw sigma at most 12 mV at x
+       and a step of at most 1.6 mV at x at every corner.
+     - Own rows on the raw sigma and the trim step (20 samples of CI); the
+       200-sample run at tt outside CI (``make offset200``), recorded in the
+       design notes.
+   * - L4
+     - sigma(L - H) of the reference buffers is 2.1 mV against 0.8 mV, so a
+       join in an 8-unit segment is off by a third of a finest LSB in a typical
+       part.
+     - Serious
+     - Buffer input and thermometer unit sized together, in two more recorded
+       attempts.
+     - Own rows ``refbuf_mismatch_low``, ``_mid`` and ``_high``, and
+       ``thermdac_parasitic`` and ``thermdac_breakpoint`` from the thermometer
+       DAC block run.
+   * - L5
+     - Every leaf schematic was written by a program as a grid of labelled
+       devices with no wire, so no topology could be read from it.
+     - Serious
+     - Each schematic drawn by hand in signal-flow order with wires, and its
+       netlist shown equal to the old one by netgen. The ota is drawn; the
+       other six leaves still come from their generators.
+     - ``make redraw-check`` for the ota (netgen: circuits match uniquely).
+       The other leaves are listed in ``signoff/pending``.
+   * - V1
+     - A 6-bit trim cannot span 4 sigma of today's raw offset and still leave
+       1.5 mV: 4 sigma at ff_hot needs a step of 3.28 mV at x.
+     - Serious
+     - Raw sigma brought to about 12 mV at x before the step is set (L3).
+     - As L3.
+   * - V2
+     - An allowance of 0.3 mV at the comparator counts 0.66 mV to 0.70 mV at
+       x, and the supply drift had no share.
+     - Serious
+     - One budget at x: half a step of at most 0.8 mV, 0.3 mV for the drift
+       with common mode and 0.3 mV for the drift with supply.
+     - As L1 and L2.
+   * - V5
+     - Closing sigma(L - H) by area alone takes 6.9 times the input area,
+       which puts the thermometer top parasitic at 2.2 % to 3.8 % and the
+       model's INL out of its limit.
+     - Serious
+     - Buffer input and thermometer unit sized together (L4).
+     - As L4.

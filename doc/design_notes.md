@@ -32,6 +32,8 @@ Each entry is a failure met while the converter was designed, with its symptom, 
 
 **Driver output common mode 24 mV off.** Cause: the common-mode error pair left its tail node at 0.14 V, in triode. Fix: a 4/2 low-threshold pair with 20 kOhm degeneration, which also brought the common-mode phase margin at ff_hot from 50 to 65 degrees.
 
+**Ota schematic unreadable.** Symptom: the generated `ota.sch` placed every device on a grid with a label on each pin and no wire, so the topology could not be followed on the sheet. Cause: the sheet was written by a program. Fix: the sheet is drawn by hand in signal-flow order (bias, second stage, first stage, common-mode feedback, sense strings), with wires on every signal path and labels only for supplies and bias. `make redraw-check` compares its netlist with the generator's last netlist (`tests/cases/ota_generated.spice`), and netgen reports that the circuits match uniquely. The generator was removed.
+
 ## Benches
 
 **Converter waveform unreadable.** Symptom: the code measurement found no header. Cause: ngspice's `wrdata` writes neither names nor a single time column by default. Fix: the decks set `wr_singlescale` and `wr_vecnames`.
