@@ -8,9 +8,9 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlist rtl test check demo clean
+.PHONY: all netlist rtl layout layout-png test check demo clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -32,6 +32,22 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 .PHONY: schematics
 schematics:
 	@for script in xschem/generate_*.py; do echo "python3 $$script"; python3 $$script || exit 1; done
+
+# Draw the ota core from its Magic script
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: $(BUILD)/layout/ota.gds
+
+$(BUILD)/layout/ota.gds: layout/ota.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > $(@D)/ota.log 2>&1 || { tail -20 $(@D)/ota.log; exit 1; }
+	@grep '^ota: ' $(@D)/ota.log
+	@test -s $@
+
+# Picture of the ota layout for the documents
+layout-png: $(BUILD)/layout/ota.gds
+	$${PYTHON_EXE:-python3} layout/ota_png.py $< doc/ota_layout.png
 
 # Measurement tests
 test:
