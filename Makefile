@@ -33,7 +33,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 schematics:
 	@for script in xschem/generate_*.py; do echo "python3 $$script"; python3 $$script || exit 1; done
 
-# Draw the ota core from its Magic script
+# Draw the ota core. Magic exits 0 even when its script fails, so the log is read.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 layout: $(BUILD)/layout/ota.gds
@@ -42,7 +42,7 @@ $(BUILD)/layout/ota.gds: layout/ota.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > $(@D)/ota.log 2>&1 || { tail -20 $(@D)/ota.log; exit 1; }
-	@grep '^ota: ' $(@D)/ota.log
+	@grep '^ota: ' $(@D)/ota.log || { grep -i 'error' $(@D)/ota.log | tail -5; exit 1; }
 	@test -s $@
 
 # Picture of the ota layout for the documents

@@ -1,10 +1,10 @@
 # OTA core layout
 
-# Devices come from the kit's own generators in Magic. Every wire is drawn
-# here: rows of devices, a channel of metal3 tracks above each row reached by
-# metal2 stubs, and metal4 trunks joining the channels. All lengths are in um.
+# Each row of devices has a channel of metal3 tracks above it, one track per
+# net, reached by metal2 stubs. Metal4 trunks join a net's tracks across
+# channels. Lengths are in um.
 
-set out [expr {[info exists env(OTA_GDS)] ? $env(OTA_GDS) : "build/layout/ota.gds"}]
+set out build/layout/ota.gds
 
 drc off
 snap internal
