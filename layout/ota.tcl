@@ -158,11 +158,11 @@ proc column {x0 count} {
     return $xs
 }
 reschain RZ1 7.0 [column 0.0 2] $rtop R Z1 X1
-reschain RE1 11.0 [column 3.0 2] $rtop R E1 ETAIL
 reschain RS1 27.5 [column 6.0 16] $rtop R OUTP CMS
 reschain RS2 27.5 [column 31.5 16] $rtop R CMS OUTN
-reschain RE2 11.0 [column 57.0 2] $rtop R ETAIL E2
-reschain RZ2 7.0 [column 60.0 2] $rtop R X2 Z2
+reschain RE1 11.0 [column 57.0 2] $rtop R E1 ETAIL
+reschain RE2 11.0 [column 60.0 2] $rtop R ETAIL E2
+reschain RZ2 7.0 [column 63.0 2] $rtop R X2 Z2
 
 # Row R: Miller and feed-forward capacitors, top plate first
 mim CC1 30 14.25 $rtop R Z1 OUTP
@@ -174,10 +174,10 @@ tap p -3.5 85.0 [expr {$rtop + 1.0}] R VSS
 # Row Na: current sinks and tail sources
 set top 52.0
 mos MS1 nfet_01v8 7 2 4 1.0 $top Na VSS OUTP NREF
-mos MET nfet_01v8 5 2 2 11.76 $top Na VSS ETAIL NREF
-mos MNR nfet_01v8 4 2 1 17.94 $top Na VSS NREF NREF
-mos MT nfet_01v8 5.5 2 4 21.83 $top Na VSS TAIL NREF
-mos MS2 nfet_01v8 7 2 4 32.59 $top Na VSS OUTN NREF
+mos MNR nfet_01v8 4 2 1 11.76 $top Na VSS NREF NREF
+mos MT nfet_01v8 5.5 2 4 15.65 $top Na VSS TAIL NREF
+mos MS2 nfet_01v8 7 2 4 26.41 $top Na VSS OUTN NREF
+mos MET nfet_01v8 5 2 2 37.17 $top Na VSS ETAIL NREF
 tap p -1.0 42.5 [expr {$top + 0.9}] Na VSS
 
 # Rows Nb1 and Nb2: input pair as a common centroid with dummies at the ends
@@ -202,11 +202,11 @@ mos MC2 nfet_01v8_lvt 6 0.5 2 43.08 $top Nb1 D2 X2 VCASN
 tap p -1.0 45.0 [expr {$top + 0.9}] Nb1 VSS
 
 set top 80.1
-mos ME1 nfet_01v8_lvt 4 2 1 1.0 $top Nb2 E1 CMC CMS
 pair_row Nb2 {D B A A B D} $top
-mos ME2 nfet_01v8_lvt 4 2 1 43.08 $top Nb2 E2 CMD VCM
-mos MCB nfet_01v8_lvt 0.5 8 1 46.97 $top Nb2 TAIL VCASN VCASN
-tap p -1.0 56.0 [expr {$top + 0.9}] Nb2 VSS
+mos ME1 nfet_01v8_lvt 4 2 1 43.08 $top Nb2 E1 CMC CMS
+mos ME2 nfet_01v8_lvt 4 2 1 46.97 $top Nb2 E2 CMD VCM
+mos MCB nfet_01v8_lvt 0.5 8 1 50.86 $top Nb2 TAIL VCASN VCASN
+tap p -1.0 60.0 [expr {$top + 0.9}] Nb2 VSS
 
 # Row P: second stages, matched loads and CMFB diodes, bias mirror
 set top 100.6
@@ -224,9 +224,9 @@ rect nwell -1.6 [expr {$top - 6.6}] 90.1 [expr {$top + 1.6}]
 
 # Metal4 trunks that join a net's tracks across channels
 array set trunk_x {
-    VSS -1.0 OUTP 3.5 X1 5.0 ETAIL 9.5 E1 11.0 D1 14.0 INP 15.5 TAIL 21.0
-    CMS 27.0 INN 33.0 D2 35.0 VCASN 44.5 E2 50.0 CMC 52.0 CMD 55.5 X2 60.0
-    OUTN 63.0 NREF 70.0
+    VSS -1.0 OUTP 3.5 X1 5.0 D1 14.0 INP 15.5 TAIL 21.0
+    CMS 27.0 INN 33.0 D2 35.0 ETAIL 41.0 E1 42.0 VCASN 44.5
+    E2 50.0 CMC 52.0 CMD 55.5 X2 60.0 OUTN 63.0 NREF 70.0
 }
 foreach net [array names trunk_x] {
     set x $trunk_x($net)
