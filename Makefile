@@ -8,9 +8,9 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlist rtl test check demo clean
+.PHONY: all netlist rtl layout layout-png test check demo clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -55,6 +55,22 @@ crossings: all
 	signoff sim signoff/crossings/mysplin.toml $(CROSSING_SAMPLED) --corner $(CROSSINGS) --samples 2 \
 	  -j $(JOBS) --out $(BUILD)/crossings_sampled >> $(BUILD)/crossings.txt 2>&1 || status=1; \
 	cat $(BUILD)/crossings.txt; exit $$status
+
+# Draw the ota core. Magic exits 0 even when its script fails, so the log is read.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: $(BUILD)/layout/ota.gds
+
+$(BUILD)/layout/ota.gds: layout/ota.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > $(@D)/ota.log 2>&1 || { tail -20 $(@D)/ota.log; exit 1; }
+	@grep '^ota: ' $(@D)/ota.log || { grep -i 'error' $(@D)/ota.log | tail -5; exit 1; }
+	@test -s $@
+
+# Picture of the ota layout for the documents
+layout-png: $(BUILD)/layout/ota.gds
+	$${PYTHON_EXE:-python3} layout/ota_png.py $< doc/ota_layout.png
 
 # Measurement tests
 test:
