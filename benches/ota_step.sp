@@ -38,6 +38,12 @@ if err[0] > 1m
   meas tran settle_end_s when err=1m cross=last
   let settle_ns = (settle_end_s - 200n)*1e9
 end
-print settle_ns
+
+* Reject a run that settles away from the inverted input, such as a latched loop
+let final_error_mv = (vfinal + 0.8)*1e3
+if abs(final_error_mv) > 20
+  let settle_ns = 99999
+end
+print settle_ns final_error_mv
 .endc
 .end
