@@ -12,6 +12,7 @@ vbufh vdd irbh 0
 vcmp vdd icmp 0
 xbuf vdd 0 top out irbl refbuf
 cbus out 0 1.7p
+cwire top 0 7f
 
 * unit controls: low puts a unit on VREFP
 vrst rst 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
@@ -43,5 +44,9 @@ let error8_units = (top8 - middle + 24 * unit) / unit
 let error56_units = (top56 - middle - 24 * unit) / unit
 let parasitic_pct = 100 * (1 - (top56 - top8) / (48 * unit))
 print error32_units error8_units error56_units parasitic_pct
+
+* worst level error over the three codes
+let breakpoint_units = max(abs(error8_units), max(abs(error32_units), abs(error56_units)))
+print breakpoint_units
 .endc
 .end

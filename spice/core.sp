@@ -81,8 +81,8 @@ cwbusl VREFL VSS 50f
 cwbush VREFH VSS 50f
 cwtopp TOPP VSS 20f
 cwtopn TOPN VSS 20f
-cwtopl TOPL VSS 3f
-cwtoph TOPH VSS 3f
+cwtopl TOPL VSS 7f
+cwtoph TOPH VSS 7f
 cwdrvp VOP VSS 30f
 cwdrvn VON VSS 30f
 

@@ -7,8 +7,18 @@ sys.path.insert(0, str(Path(__file__).parent))
 from schgen import Schematic, write_symbol
 
 PORTS = "VDD VSS IN OUT IREF".split()
-REFERENCE_LENGTH = 8
-TAIL_LENGTH = 4
+TAIL_LENGTH = 8
+PAIR_WIDTH = 56
+PAIR_LENGTH = 7
+PAIR_FINGERS = 4
+FOLD_WIDTH = 20
+FOLD_LENGTH = 18
+TAIL_SOURCE_WIDTH = 8
+MIRROR_WIDTH = 4
+MIRROR_LENGTH = 6
+DEGENERATION_LENGTH = 350
+LOAD_WIDTH = 18
+LOAD_LENGTH = 12
 
 
 def main(path):
@@ -19,30 +29,42 @@ def main(path):
         sheet.port(kind, -400, 20 * index, net)
 
     # bias
-    sheet.mos("MP0", "pfet_01v8", 0, 0, "IREF", "IREF", "VDD", "VDD", 16, REFERENCE_LENGTH,
-              "reference diode, 2 uA from bias")
+    sheet.mos("MP0", "pfet_01v8", 0, 0, "IREF", "IREF", "VDD", "VDD", 4, 12,
+              "reference diode, 2 uA from bias, long for a high overdrive")
     sheet.mim("CB", 0, -150, "IREF", "VDD", 10, "holds PMOS gates to VDD on an edge")
-    sheet.mos("MP1", "pfet_01v8", 200, 0, "NB", "IREF", "VDD", "VDD", 8, REFERENCE_LENGTH, "1 uA")
-    sheet.mos("MN1", "nfet_01v8", 200, 150, "NB", "NB", "VSS", "VSS", 2, TAIL_LENGTH, "tail reference")
+    sheet.mos("MP1", "pfet_01v8", 200, -150, "NBA", "IREF", "VDD", "VDD", TAIL_SOURCE_WIDTH, FOLD_LENGTH,
+              "same stack as the fold sources, so the fold current tracks the tail")
+    sheet.mos("MP1B", "pfet_01v8", 200, 0, "NB", "IREF", "NBA", "VDD", TAIL_SOURCE_WIDTH, FOLD_LENGTH)
+    sheet.mos("MN1", "nfet_01v8", 200, 150, "NB", "NB", "VSS", "VSS", 4, TAIL_LENGTH, "tail reference")
     sheet.mos("MP2", "pfet_01v8", 400, 0, "PC", "PC", "VDD", "VDD", 0.42, 10, "cascode bias, weak diode")
-    sheet.mos("MN2", "nfet_01v8", 400, 150, "PC", "NB", "VSS", "VSS", 1, TAIL_LENGTH, "0.5 uA")
+    sheet.mos("MN2", "nfet_01v8", 400, 150, "PC", "NB", "VSS", "VSS", 2, TAIL_LENGTH, "0.5 uA")
 
     # input stage
-    sheet.mos("MN3", "nfet_01v8", 700, 450, "TAIL", "NB", "VSS", "VSS", 4, TAIL_LENGTH, "tail, 2 uA", fingers=2)
-    sheet.mos("MN4", "nfet_05v0_nvt", 600, 150, "F1", "OUT", "TAIL", "VSS", 10, 4, "native pair, 40 um2 for offset")
-    sheet.mos("MN5", "nfet_05v0_nvt", 800, 150, "F2", "IN", "TAIL", "VSS", 10, 4, "native pair")
-    sheet.mos("MP3", "pfet_01v8", 600, 0, "F1", "IREF", "VDD", "VDD", 12, REFERENCE_LENGTH, "fold source, 1.5 uA")
-    sheet.mos("MP4", "pfet_01v8", 800, 0, "F2", "IREF", "VDD", "VDD", 12, REFERENCE_LENGTH, "fold source")
+    # The pair sits in an isolated p-well on deep n-well with its body on TAIL. That junction loads
+    # TAIL only and is left out, because the kit's pw2dn diode stops the operating point here.
+    sheet.mos("MN3", "nfet_01v8", 700, 450, "TAIL", "NB", "VSS", "VSS", 8, TAIL_LENGTH, "tail, 2.2 uA at tt", fingers=4)
+    sheet.mos("MN4", "nfet_01v8_lvt", 600, 150, "F1", "OUT", "TAIL", "TAIL", PAIR_WIDTH, PAIR_LENGTH,
+              "thin-oxide pair, 392 um2 for offset", fingers=PAIR_FINGERS)
+    sheet.mos("MN5", "nfet_01v8_lvt", 800, 150, "F2", "IN", "TAIL", "TAIL", PAIR_WIDTH, PAIR_LENGTH,
+              "isolated p-well on the tail, so its gate charge follows IN", fingers=PAIR_FINGERS)
+    sheet.mos("MP3", "pfet_01v8", 600, -150, "F1A", "IREF", "VDD", "VDD", FOLD_WIDTH, FOLD_LENGTH,
+              "fold source, 2.9 uA at tt, two in series for low gm")
+    sheet.mos("MP3B", "pfet_01v8", 600, 0, "F1", "IREF", "F1A", "VDD", FOLD_WIDTH, FOLD_LENGTH)
+    sheet.mos("MP4", "pfet_01v8", 800, -150, "F2A", "IREF", "VDD", "VDD", FOLD_WIDTH, FOLD_LENGTH, "fold source")
+    sheet.mos("MP4B", "pfet_01v8", 800, 0, "F2", "IREF", "F2A", "VDD", FOLD_WIDTH, FOLD_LENGTH)
     sheet.mos("MP5", "pfet_01v8", 1000, 0, "D1", "PC", "F1", "VDD", 4, 1, "cascode")
     sheet.mos("MP6", "pfet_01v8", 1200, 0, "X", "PC", "F2", "VDD", 4, 1, "cascode")
-    sheet.mos("MN6", "nfet_01v8", 1000, 150, "D1", "D1", "VSS", "VSS", 1.5, 16, "mirror, low gm for offset")
-    sheet.mos("MN7", "nfet_01v8", 1200, 150, "X", "D1", "VSS", "VSS", 1.5, 16, "mirror")
+    sheet.mos("MN6", "nfet_01v8", 1000, 150, "D1", "D1", "S1", "VSS", MIRROR_WIDTH, MIRROR_LENGTH,
+              "mirror, small gates keep its pole above 5 MHz")
+    sheet.mos("MN7", "nfet_01v8", 1200, 150, "X", "D1", "S2", "VSS", MIRROR_WIDTH, MIRROR_LENGTH, "mirror")
+    sheet.res("RS1", 1000, 300, "S1", "VSS", "VSS", 1, DEGENERATION_LENGTH, "degeneration, low gm for offset, 0.2 V at tt")
+    sheet.res("RS2", 1200, 300, "S2", "VSS", "VSS", 1, DEGENERATION_LENGTH)
 
     # output stage
-    sheet.mos("MP7", "pfet_01v8", 1400, 0, "OUT", "IREF", "VDD", "VDD", 14, 2, "load, 8 uA, short for small drain")
-    sheet.mos("MN8", "nfet_01v8", 1400, 150, "OUT", "X", "VSS", "VSS", 4, 1, "output device, source on VSS")
-    sheet.mim("CC", 1600, 0, "X", "Z", 20, "Miller")
-    sheet.res("RZ", 1600, 150, "Z", "OUT", "VSS", 0.35, 45, "zero to the left half plane")
+    sheet.mos("MP7", "pfet_01v8", 1400, 0, "OUT", "IREF", "VDD", "VDD", LOAD_WIDTH, LOAD_LENGTH, "load, 8 uA at tt")
+    sheet.mos("MN8", "nfet_01v8", 1400, 150, "OUT", "X", "VSS", "VSS", 8, 1, "output device, source on VSS")
+    sheet.mim("CC", 1600, 0, "X", "Z", 28, "Miller")
+    sheet.res("RZ", 1600, 150, "Z", "OUT", "VSS", 0.35, 34, "zero to the left half plane")
 
     sheet.write(path)
     write_symbol(str(Path(path).with_suffix(".sym")), PORTS, outputs=("OUT",), supplies=("VDD", "VSS", "IREF"))

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).parent))
 from schgen import Schematic, write_symbol
 
 UNITS = 64
-UNIT_SIDE = 4.85
+UNIT_SIDE = 12
 PORTS = "VDD VSS VREFP VREFN VCM TOP RST RSTB".split() + [f"UB{unit}" for unit in range(UNITS)]
 
 
@@ -19,15 +19,15 @@ def main(path):
         sheet.port(kind, -400, 20 * index, net)
 
     # top reset
-    sheet.mos("MNR", "nfet_01v8_lvt", 0, 0, "TOP", "RST", "VCM", "VSS", 0.42, 0.15, "reset, lvt for VCM at 1.62 V")
-    sheet.mos("MPR", "pfet_01v8_lvt", 200, 0, "TOP", "RSTB", "VCM", "VDD", 0.42, 0.35,
-              "reset, minimum size for top parasitic")
+    sheet.mos("MNR", "nfet_01v8_lvt", 0, 0, "TOP", "RST", "VCM", "VSS", 2, 0.15, "reset, lvt for VCM at 1.62 V")
+    sheet.mos("MPR", "pfet_01v8_lvt", 200, 0, "TOP", "RSTB", "VCM", "VDD", 2, 0.35,
+              "reset, wide enough to settle the larger array in one clock")
 
     # units
     for unit in range(UNITS):
         x = 400 + 200 * unit
         first = unit == 0
-        sheet.mim(f"C{unit}", x, 300, "TOP", f"B{unit}", UNIT_SIDE, "about 50 fF" if first else "")
+        sheet.mim(f"C{unit}", x, 300, "TOP", f"B{unit}", UNIT_SIDE, "about 300 fF, sized to the buffer input" if first else "")
         sheet.mos(f"MP{unit}", "pfet_01v8", x - 20, 450, f"B{unit}", f"UB{unit}", "VREFP", "VDD", 0.42, 0.15,
                   "unit switch" if first else "")
         sheet.mos(f"MN{unit}", "nfet_01v8", x - 20, 600, f"B{unit}", f"UB{unit}", "VREFN", "VSS", 0.42, 0.15)
