@@ -55,7 +55,7 @@ def main(path):
     sheet.mos("MP5", "pfet_01v8", 1000, 0, "D1", "PC", "F1", "VDD", 4, 1, "cascode")
     sheet.mos("MP6", "pfet_01v8", 1200, 0, "X", "PC", "F2", "VDD", 4, 1, "cascode")
     sheet.mos("MN6", "nfet_01v8", 1000, 150, "D1", "D1", "S1", "VSS", MIRROR_WIDTH, MIRROR_LENGTH,
-              "mirror, small gates keep its pole above 5 MHz")
+              "mirror, small gates for a fast pole")
     sheet.mos("MN7", "nfet_01v8", 1200, 150, "X", "D1", "S2", "VSS", MIRROR_WIDTH, MIRROR_LENGTH, "mirror")
     sheet.res("RS1", 1000, 300, "S1", "VSS", "VSS", 1, DEGENERATION_LENGTH, "degeneration, low gm for offset, 0.2 V at tt")
     sheet.res("RS2", 1200, 300, "S2", "VSS", "VSS", 1, DEGENERATION_LENGTH)
