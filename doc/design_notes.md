@@ -18,7 +18,7 @@ Each entry is a failure met while the converter was designed, with its symptom, 
 
 **Reference buffer phase margin 33 degrees.** Cause: the Miller right-half-plane zero and the 1.7 pF array pole. Fix: about 41 kOhm of res_high_po in series with the Miller capacitor, which gives 72 to 74 degrees.
 
-**Reference buffer drew 23 uA.** Cause: the short-channel output load conducted twice its ratio. Fix: a narrower load, now 14.4 uA at tt.
+**Reference buffer drew 23 uA.** Cause: the short-channel output load conducted twice its ratio. Fix: a narrower load, then 14.4 uA at tt. The third buffer below draws 17.9 uA.
 
 **No model for long native devices.** Symptom: ngspice found no model bin. Cause: nfet_03v3_nvt has models only up to L = 0.6 um, and pfet L = 40 um has none. Fix: nfet_05v0_nvt for the buffer input pair and L = 20 um for the start-up pull-up.
 
@@ -33,6 +33,50 @@ Each entry is a failure met while the converter was designed, with its symptom, 
 **Driver output common mode 24 mV off.** Cause: the common-mode error pair left its tail node at 0.14 V, in triode. Fix: a 4/2 low-threshold pair with 20 kOhm degeneration, which also brought the common-mode phase margin at ff_hot from 50 to 65 degrees.
 
 **Ota schematic unreadable.** Symptom: the generated `ota.sch` placed every device on a grid with a label on each pin and no wire, so the topology could not be followed on the sheet. Cause: the sheet was written by a program. Fix: the sheet is drawn by hand in signal-flow order (bias, second stage, first stage, common-mode feedback, sense strings), with wires on every signal path and labels only for supplies and bias. `make redraw-check` compares its netlist with the generator's last netlist (`tests/cases/ota_generated.spice`), and netgen reports that the circuits match uniquely. The generator was removed.
+
+## Reference buffer mismatch and the thermometer unit
+
+The budget is sigma(L - H) of at most 0.8 mV with a thermometer top parasitic of at most 0.25 % of the array, buffer input included. Each attempt was judged by `refbuf_offset` (20 fixed-seed samples at 0.6, 0.9 and 1.2 V) and `thermdac_levels`, both on the schematic with `signoff sim`.
+
+| Attempt | Input pair and unit | sigma(L - H) at 0.6 / 0.9 / 1.2 V, tt | Top parasitic, tt / ss_cold / ff_hot | Breakpoint error |
+|---|---|---|---|---|
+| 1 | native nfet_05v0_nvt 10/4, 50 fF unit | 2.10 / 2.08 / 2.08 mV | 0.55 % at tt | 0.14 unit |
+| 2 | nfet_01v8_lvt 80/4 with its body on the tail, 50 fF unit | 1.04 / 1.02 / 1.01 mV | 0.98 / 0.86 / 1.15 % | 0.21 to 0.28 unit |
+| 3 | nfet_01v8_lvt 56/7 in 4 fingers, body on the tail, series fold sources, degenerated mirror, 295 fF unit | 0.680 / 0.674 / 0.670 mV | 0.188 / 0.177 / 0.212 % | 0.043 to 0.052 unit |
+
+The third attempt meets both budgets at every corner (sigma(L - H) 0.666 mV to 0.687 mV). A sensitivity run of the second attempt (1 mV on each gate, weighted by the kit's threshold mismatch) showed that the 12/8 fold sources added about 0.41 mV each, as much as the pair. Its parasitic came from the pair's gate-drain overlap (about 19 fF at W = 80 um) and from the pair's gate-source voltage moving by 5 mV over the range. Note that about 30 um^2 per thin-oxide device does not reach 0.8 mV on this kit, because nfet_01v8_lvt's mismatch coefficient is about 5.5 mV um.
+
+**Thin-oxide standard NMOS cannot reach 0.6 V at ss_cold.** nfet_01v8 needs 0.53 V at 1 uA even at W/L = 100, which leaves no tail headroom, so the pair is low-threshold. A complementary pair was not used, because a pair that turns off returns its gate charge to the rail and no longer follows the input.
+
+**Operating point failed with the pair's deep n-well junction.** Symptom: with the kit's pw2dn diode between TAIL and VDD the operating point did not converge. The junction only loads TAIL, so it is left out, and the schematic says so.
+
+**Phase margin 35 degrees with the thin-oxide pair.** Cause: the fold-node pole from the wide pair's drain perimeter and a mirror pole near 0.75 MHz from 40 um^2 mirror gates. Fix: the pair in fingers, a small degenerated mirror, and the Miller capacitor and zero resistor tuned again. The margin is now 68.7 to 72 degrees.
+
+**Bus 33 mV short at ss_cold.** Symptom: code 56 of `thermdac_levels` read 1.167 V for 2 us. Cause: the tail current (4.8 uA) exceeded the fold current (2.9 uA), so while slewing only 2 I_fold - I_tail reached the Miller capacitor and the degenerated mirror pinned the first-stage output. Fix: the tail halved to 2.2 uA, below the fold current.
+
+**No model bin at ff.** Symptom: pfet_01v8 at W = 7 um, L = 18 um gives a non-positive Pclm at ff. Fix: W = 8 um.
+
+**Open-loop gain 55 dB at 0.6 V at ff_hot.** Cause: the degenerated mirror device entered triode because the output device's gate-source voltage is low there. Fix: a wider 4/6 mirror, less degeneration and an 8/1 output device, giving at least 76 dB at every corner.
+
+**Buffer current differs outside signoff.** Symptom: 25 uA under `signoff sim`, 19 uA in plain ngspice on the same deck. Cause: signoff runs ngspice with `ngbehavior=hsa`, which changes the PMOS currents. Fix: scratch decks set the same behaviour in `.spiceinit`.
+
+**Large steps settle slowly.** A scratch step test (schematic, 1.8 pF load) settles a 0.3 V step to 0.5 mV in 481 ns to 702 ns at tt and ss_cold against the plan's 400 ns, and 50 mV steps in 179 ns to 330 ns. The first buffer took 445 ns to 665 ns for the same step. No bench holds this yet, so it is listed in `signoff/pending`. Every conversion bench still gives the expected codes.
+
+## Ota layout
+
+The ota core is drawn by `layout/ota.tcl` from the kit's own Magic device generators, in rows with a channel of metal3 tracks above each row and metal4 trunks between channels. The input pair is four 4/2 units a side in a common centroid over two rows, with dummies at both ends. It measures 93.72 um by 110.56 um (10394 um^2), mostly routing channels.
+
+**Metal3 below minimum area at the capacitor top-plate vias.** Symptom: 12 met3.6 errors in Magic and 4 m3.6 in KLayout. Cause: the stacked via2 and via3 pad was only 0.14 um^2. Fix: a 0.7 um by 0.5 um metal3 pad at each stack.
+
+**MIM too close to another capacitor's bottom plate.** Symptom: 38 capm.11 errors. Cause: CS1 was 1.09 um from the metal3 of CC2, against 1.34 um. Fix: CC2, CS1 and CS2 moved right by 0.5 um to 1.5 um.
+
+**Magic exits 0 when its script fails.** The `layout` target therefore reads Magic's log for the script's closing line and fails without it.
+
+**Ota gain with the driver's network as load.** The `ota_gain` row holds the ota loaded by its own sense strings (75.8 dB worst, at ff_hot, extracted). Loaded by the 100 kOhm gain network as in the driver, the gain at ff_hot is 67.1 dB extracted and 68.1 dB on the schematic, below the plan's 70 dB, and the driver's loop gain at DC is 65.1 dB there. The driver's rows are met with it.
+
+**Extracted PSRR lower than the schematic's.** The worst of 20 samples at ss_cold is 61.3 dB at 100 kHz and 42.4 dB at 1 MHz extracted, against 66.6 dB and 47.7 dB on the schematic. Removing all 292 wiring capacitors from the worst samples raises PSRR by only 0.4 dB to 0.8 dB, so the difference is mostly another mismatch draw, because the extracted netlist has one instance a finger.
+
+**Planted Miller fault no longer caught.** Symptom: with the ota's layout key, a schematic patch that moved CC1 to the wrong output left `ota_pm_diff` at 72.9 degrees. Cause: the converter benches simulate the extracted ota, so a schematic change no longer reaches them. Fix: the circuit fault is now a slip in the hand-written driver level (feedback taken from the opposite outputs), aimed at `ota_settling`. The same run showed that the settling bench passed a latched driver (284 ns), because it measured settling to whatever level the output reached. The bench now also requires the final level within 20 mV of the inverted input, and prints that error.
 
 ## Benches
 
