@@ -64,7 +64,7 @@ def main(path):
     sheet.mos("MP7", "pfet_01v8", 1400, 0, "OUT", "IREF", "VDD", "VDD", LOAD_WIDTH, LOAD_LENGTH, "load, 8 uA at tt")
     sheet.mos("MN8", "nfet_01v8", 1400, 150, "OUT", "X", "VSS", "VSS", 8, 1, "output device, source on VSS")
     sheet.mim("CC", 1600, 0, "X", "Z", 28, "Miller")
-    sheet.res("RZ", 1600, 150, "Z", "OUT", "VSS", 0.35, 34, "zero to the left half plane")
+    sheet.res("RZ", 1600, 150, "Z", "OUT", "VSS", 0.35, 44, "zero to the left half plane")
 
     sheet.write(path)
     write_symbol(str(Path(path).with_suffix(".sym")), PORTS, outputs=("OUT",), supplies=("VDD", "VSS", "IREF"))

@@ -60,6 +60,8 @@ The third attempt meets both budgets at every corner (sigma(L - H) 0.666 mV to 0
 
 **Buffer current differs outside signoff.** Symptom: 25 uA under `signoff sim`, 19 uA in plain ngspice on the same deck. Cause: signoff runs ngspice with `ngbehavior=hsa`, which changes the PMOS currents. Fix: scratch decks set the same behaviour in `.spiceinit`.
 
+**Buffer phase margin 57 degrees with slow devices and low passives.** Symptom: the crossing run (`make crossings`, schematic) gave `refbuf_pm` 57.2 to 58.7 degrees at ss with res and cap low. Cause: the low Miller capacitor raised the unity-gain frequency to 2.7 MHz while the slow devices kept the second pole low, and the low zero resistor gave less phase lead. Fix: the zero resistor lengthened from 34 um to 44 um. The margin is now 63.0 to 65.1 degrees there, 74.9 to 76.1 at tt, 75.1 to 76.5 at ss_cold and 69.2 to 70.9 at ff_hot (`signoff sim`, schematic). The case cannot be an `at` on a corner, because res and cap are corner settings, so it stays a row of the crossing configuration, `signoff/crossings/mysplin.toml`.
+
 **Large steps settle slowly.** A scratch step test (schematic, 1.8 pF load) settles a 0.3 V step to 0.5 mV in 481 ns to 702 ns at tt and ss_cold against the plan's 400 ns, and 50 mV steps in 179 ns to 330 ns. The first buffer took 445 ns to 665 ns for the same step. No bench holds this yet, so it is listed in `signoff/pending`. Every conversion bench still gives the expected codes.
 
 ## Ota layout
