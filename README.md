@@ -56,6 +56,15 @@ make check
 
 `.ci/run` installs the Python packages of `requirements.txt` and any missing Debian tool, then calls `make check`.
 
+Other targets run outside CI and write their results under `build/`:
+
+| Target | What it does |
+|---|---|
+| `make layout` | Draws the ota core from `layout/ota.tcl` into `build/layout/ota.gds` (part of `make all`) |
+| `make layout-png` | Renews `doc/ota_layout.png` from that layout |
+| `make redraw-check` | Compares the hand-drawn ota schematic with the netlist of its former generator in netgen |
+| `make crossings` | Runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (`signoff/crossings/mysplin.toml`) |
+
 ## Tools
 
 | Tool | Use |
@@ -63,6 +72,8 @@ make check
 | signoff | The project's sign-off command. It runs every bench at every corner and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. |
 | ngspice 45 with XSPICE d_cosim | Every bench, with the controller co-simulated in Icarus Verilog |
 | xschem | Netlists the leaf cells |
+| Magic and netgen | Draw and extract the ota core, and compare netlists |
+| KLayout | DRC of the ota core and its picture |
 | Icarus Verilog | Compiles the controller for d_cosim |
 | sky130A | Device models and sky130_fd_sc_hd cells, under `$PDK_ROOT` |
 | Python 3 with numpy, scipy and pytest | Measurements and their tests |
@@ -88,11 +99,12 @@ A map is legal when B1 ≥ 8, B2 − B1 ≥ 8, B3 − B2 ≥ 8 and B3 ≤ 56.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf schematics and symbols, with the scripts that generate them |
+| `xschem/` | Leaf schematics and symbols. The ota is drawn by hand, the other leaves come from the scripts beside them |
+| `layout/` | Magic Tcl script of the ota core and the script of its picture |
 | `spice/` | Driver, core and the `mysplin` top level, hand-written |
 | `rtl/` | Controller and its d_cosim wrapper |
 | `benches/` | ngspice decks, their shared fixture and the offset trim search |
 | `mysplin/` | Python measurements |
 | `tests/` | Tests of the measurements, with planted faults in `tests/faults` |
-| `signoff/` | Sign-off configuration, the copied limits and the pending list |
-| `doc/` | Design review table and design notes |
+| `signoff/` | Sign-off configurations (`mysplin.toml` for the converter, `ota.toml` for the drawn ota), the copied limits, the crossing configuration and the pending list |
+| `doc/` | Design review table, design notes and the layout picture |
