@@ -44,6 +44,19 @@ check: all test
 	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; \
 	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
+# Offset of many fixed-seed samples at tt, outside CI, with the contributors of the raw offset
+OFFSET_SAMPLES ?= 200
+OFFSET_JOBS ?= 8
+OFFSET_RUN := $(BUILD)/offset$(OFFSET_SAMPLES)
+
+.PHONY: offset200
+offset200: netlist
+	-signoff sim signoff/mysplin.toml offset --corner tt --samples $(OFFSET_SAMPLES) -j $(OFFSET_JOBS) --out $(OFFSET_RUN)
+	SPICE_USERINIT_DIR=$(abspath $(OFFSET_RUN))/spice python3 benches/offset_sensitivity.py \
+	  $(OFFSET_RUN)/spec/offset/tt_sample_1 $(OFFSET_RUN)/sensitivity --jobs 2 > $(OFFSET_RUN)/sensitivity.txt
+	python3 -m mysplin.offset_summary $(OFFSET_RUN)/spec/offset $(OFFSET_RUN)/sensitivity.txt $(OFFSET_SAMPLES) \
+	  > $(BUILD)/offset$(OFFSET_SAMPLES)_results.txt; status=$$?; cat $(BUILD)/offset$(OFFSET_SAMPLES)_results.txt; exit $$status
+
 # One typical conversion in each end segment of map 8/28/56
 demo: all
 	signoff sim signoff/mysplin.toml convert --corner tt

@@ -18,9 +18,12 @@ rrefh cm_src vrefh 10
 vlevel level 0 {vcm}
 rlevel level vrefl 1k
 
-* x = 0 through 100 ohm per side
-rinp cm_src vinp 100
-rinn cm_src vinn 100
+* input x through 100 ohm per side, x = 0 for the trim search
+.param xin=0
+vinp_src inp_src 0 {vcm + xin/2}
+vinn_src inn_src 0 {vcm - xin/2}
+rinp inp_src vinp 100
+rinn inn_src vinn 100
 
 * bias, with PMOS diodes in place of the reference buffers
 xbias vdd 0 iota irbh irbl icmp bias
@@ -58,7 +61,7 @@ rt5 t5s t5 1k
 xdrv vdd 0 vinp vinn vop von vcm iota driver
 xdac vdd 0 von vop vcm vrefl vrefh vrefp vrefn topp topn rst rstb trk trkb bus busb low high low high
 + low high bus busb low high bus busb low high bus busb low high bus busb low high bus busb bus busb finedac
-xcmp vdd 0 topn topp clk out t0 t1 t2 t3 t4 t5 icmp comparator
+xcmp vdd 0 topn topp clk out t0 t1 t2 t3 t4 t5 icmp vrefp vrefn comparator
 
 * wire loads of the core
 cwtopp topp 0 20f

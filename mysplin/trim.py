@@ -4,7 +4,6 @@ import re
 CODES = range(64)
 ZERO_CODE = 32
 
-_TRIAL = re.compile(r"^trial\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 
 def search(decide, center, gap, resolution, max_gap):
@@ -51,14 +50,15 @@ def flip_point(trials):
     return (below + over) / 2
 
 
-def parse_trials(text, threshold):
-    """Trials printed by the deck as 'trial CODE LEVEL OUT', grouped by code."""
+def parse_trials(text, threshold, label="trial"):
+    """Trials printed by the deck as 'LABEL CODE LEVEL OUT', grouped by code."""
+    pattern = re.compile(rf"^{re.escape(label)}\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
     groups = {}
     for line in text.splitlines():
         line = line.strip()
-        if not line.startswith("trial"):
+        if line.split(maxsplit=1)[:1] != [label]:
             continue
-        match = _TRIAL.match(line)
+        match = pattern.match(line)
         if not match:
             raise ValueError(f"garbled trial line: {line!r}")
         try:
@@ -71,8 +71,21 @@ def parse_trials(text, threshold):
             raise ValueError(f"trim code out of range: {line!r}")
         groups.setdefault(code, []).append((level, out > threshold))
     if not groups:
-        raise ValueError("no trials in the simulator output")
+        raise ValueError(f"no {label} trials in the simulator output")
     return groups
+
+
+def check_residual(text, label, x, threshold):
+    """Residual at input x of the one code run under label.
+
+    The deck's level is minus the input at which the comparator trips, so a
+    run at x flips at -x plus the residual, the residual keeping the sign of
+    the flip points at x = 0.
+    """
+    groups = parse_trials(text, threshold, label)
+    if len(groups) != 1:
+        raise ValueError(f"{label} trials at {len(groups)} codes, one expected")
+    return flip_point(next(iter(groups.values()))) + x
 
 
 def best_code(residuals):
@@ -106,3 +119,29 @@ def check_bracketed(residuals, best):
         raise ValueError(f"code {neighbour} next to the best code {best} was not tested")
     if (residuals[neighbour] > 0) == (residual > 0):
         raise ValueError(f"residual does not change sign between codes {best} and {neighbour}")
+
+
+def driven_x(text, label, reference="trial"):
+    """Input of a run under label as the arrays see it: the change of the inverting driver's output from the x = 0 run.
+
+    The deck prints 'drive LABEL VOP-VON' for each run, and a driver of gain -1
+    turns input x into VOP - VON = drive(x = 0) - x.
+    """
+    values = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "drive":
+            continue
+        if len(fields) != 3:
+            raise ValueError(f"garbled drive line: {line.strip()!r}")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise ValueError(f"garbled drive line: {line.strip()!r}") from None
+        if not abs(value) < 2:
+            raise ValueError(f"drive out of range (a failed measurement): {line.strip()!r}")
+        values.setdefault(fields[1], []).append(value)
+    for name in (reference, label):
+        if len(values.get(name, [])) != 1:
+            raise ValueError(f"{len(values.get(name, []))} drive lines for {name}, one expected")
+    return values[reference][0] - values[label][0]

@@ -73,7 +73,7 @@ xfine VDD VSS VON VOP VCM VREFL VREFH VREFP VREFN TOPP TOPN RST RSTB TRK TRKB BU
 + HI1 HI1B LO1 LO1B HI0 HI0B LO0 LO0B BUS BUSB finedac
 
 * comparator, high when x is above the trial level
-xcmp VDD VSS TOPN TOPP CLKC CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ICMP comparator
+xcmp VDD VSS TOPN TOPP CLKC CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ICMP VREFP VREFN comparator
 xclk CLK VSS VSS VDD VDD CLKC sky130_fd_sc_hd__clkbuf_2
 
 * estimated wire loads

@@ -162,3 +162,61 @@ def test_parse_trials_uses_threshold():
 def test_parse_trials_rejects_missing_or_garbled(text):
     with pytest.raises(ValueError):
         trim.parse_trials(text, 0.9)
+
+
+# checks at the ends of the range and at the supply limits
+
+CHECKS = """
+trial 32 0 1.8
+trial 32 -0.004 1e-07
+drive trial 0.0031
+endlow 30 0.7006 1.8
+endlow 30 0.6996 4e-07
+drive endlow 0.7034
+endhigh 30 -0.6994 1.8
+endhigh 30 -0.7004 4e-07
+drive endhigh -0.6979
+heldlow 30 0.0003 1.62
+heldlow 30 -0.0002 1e-07
+"""
+
+
+def test_parse_trials_keeps_labels_apart():
+    print("labelled trials")
+    assert sorted(trim.parse_trials(CHECKS, 0.9)) == [32]
+    assert trim.parse_trials(CHECKS, 0.9, "endlow") == {30: [(0.7006, True), (0.6996, False)]}
+    assert trim.parse_trials(CHECKS, 0.81, "heldlow") == {30: [(0.0003, True), (-0.0002, False)]}
+
+
+def test_check_residual_adds_the_input():
+    # flip at -x plus the residual, so x = -0.7 flipping at 0.7001 leaves +0.1 mV
+    assert trim.check_residual(CHECKS, "endlow", -0.7, 0.9) == pytest.approx(0.1e-3)
+    assert trim.check_residual(CHECKS, "endhigh", 0.7, 0.9) == pytest.approx(0.1e-3)
+    assert trim.check_residual(CHECKS, "heldlow", 0, 0.81) == pytest.approx(0.05e-3)
+
+
+def test_check_residual_needs_one_code():
+    with pytest.raises(ValueError):
+        trim.check_residual(CHECKS + "endlow 31 0.69 1.8\n", "endlow", -0.7, 0.9)
+    with pytest.raises(ValueError):
+        trim.check_residual(CHECKS, "heldhigh", 0, 0.99)
+
+
+def test_driven_x_from_the_driver_output():
+    print("input seen through the driver")
+    # VOP - VON = drive(0) - x for a driver of gain -1
+    assert trim.driven_x(CHECKS, "endlow") == pytest.approx(0.0031 - 0.7034)
+    assert trim.driven_x(CHECKS, "endhigh") == pytest.approx(0.0031 + 0.6979)
+    assert trim.driven_x(CHECKS, "endlow") < 0 < trim.driven_x(CHECKS, "endhigh")
+
+
+@pytest.mark.parametrize("text", [
+    CHECKS.replace("drive trial 0.0031\n", ""),
+    CHECKS.replace("drive endlow 0.7034", "drive endlow"),
+    CHECKS.replace("drive endlow 0.7034", "drive endlow abc"),
+    CHECKS.replace("drive endlow 0.7034", "drive endlow 99"),
+    CHECKS + "drive endlow 0.7\n",
+])
+def test_driven_x_rejects_missing_or_garbled(text):
+    with pytest.raises(ValueError):
+        trim.driven_x(text, "endlow")

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 260 {}
+B 4 -100 -20 100 300 {}
 T {@symname} -60 -40 0 0 0.3 0.3 {}
 T {@name} -60 -60 0 0 0.2 0.2 {}
 L 7 -120 0 -100 0 {}
@@ -49,3 +49,9 @@ T {TRIM5} -95 214 0 0 0.15 0.15 {}
 L 7 -120 240 -100 240 {}
 B 5 -122.5 237.5 -117.5 242.5 {name=ICMP dir=in}
 T {ICMP} -95 234 0 0 0.15 0.15 {}
+L 7 -120 260 -100 260 {}
+B 5 -122.5 257.5 -117.5 262.5 {name=VREFP dir=in}
+T {VREFP} -95 254 0 0 0.15 0.15 {}
+L 7 -120 280 -100 280 {}
+B 5 -122.5 277.5 -117.5 282.5 {name=VREFN dir=in}
+T {VREFN} -95 274 0 0 0.15 0.15 {}
