@@ -2,8 +2,8 @@ Mysplin code shift under inverter-bank supply ripple
 
 * Map 24/32/40 and trim code 8 hold code 80, the middle of an 8-unit segment.
 * Code 8 is far from 32, so the trim pairs carry nearly their largest
-* correction. It moves the trip points by about 29 mV at x at ss_cold, so the
-* input is x = 132.3 mV where x = 103.1 mV would be mid-code at code 32.
+* correction. It moves the trip points by about 23 mV at x at ss_cold, so the
+* input is x = 126.5 mV where x = 103.1 mV would be mid-code at code 32.
 * Conversion 1 is quiet and gives the reference code, so the offset of code 8
 * itself cancels. The bank toggles at the sampling instant of conversions 2
 * and 3 and 100, 50, 20, 7 and 2 ns before the fine strobes of conversion 2,
@@ -11,7 +11,7 @@ Mysplin code shift under inverter-bank supply ripple
 * edge polarities swapped between the two.
 .param trim=8 tclock=0.5u cycles=1e6 tclock2=3 tramp=1u rampstart=1 tdown=1 tup=2 tramp2=1u
 .param map1=24 map2=32 map3=40 map1b=24 map2b=32 map3b=40 mapchange=1
-.param x1=0.1323 x2=0.1323 x3=0.1323 x4=0.1323 x5=0.1323 x6=0.1323 x7=0.1323 x8=0.1323
+.param x1=0.1265 x2=0.1265 x3=0.1265 x4=0.1265 x5=0.1265 x6=0.1265 x7=0.1265 x8=0.1265
 .include $ROOT/spice/mysplin.sp
 .include $ROOT/spice/core.sp
 .include $ROOT/spice/driver.sp

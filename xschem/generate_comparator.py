@@ -14,9 +14,9 @@ INPUT_LENGTH = 0.15
 TAIL_LENGTH = 4
 TAIL_UNIT_FINGERS = 4
 LARGEST = 8
-LOAD_LENGTH = 134
+LOAD_LENGTH = 80
 DIVIDER_LENGTH = 1328
-STEP_LENGTH = 75
+STEP_LENGTH = 60
 FILTER_SIDE = 16
 LOAD_SIDE = 5
 
@@ -111,14 +111,14 @@ def main(path):
                 "input pair, 64 units a side, low Vt for CM down to 0.65 V at ss_cold. Each input and trim pair "
                 "has its own p-well (deep n-well) on its source, so that the input CM moves no gm by body effect")
     grid.inputs("M2", 64, "PB", "INN", "TAIL")
-    grid.res("RLA", "VDD", "PA", LOAD_LENGTH, "150 kOhm, 4.5 uA, gain about 12")
+    grid.res("RLA", "VDD", "PA", LOAD_LENGTH, "90 kOhm, 4.5 uA, gain about 8, drop kept below 0.5 V for the input CM at ff_hot and 1.62 V")
     grid.res("RLB", "VDD", "PB", LOAD_LENGTH)
     grid.mim("CLA", "PA", "VSS", LOAD_SIDE, "50 fF, noise bandwidth")
     grid.mim("CLB", "PB", "VSS", LOAD_SIDE)
 
     # trim reference
     grid.res("RD1", "VREFP", "VA", DIVIDER_LENGTH, "divider on the references, 0.27 uA, centred on VCM")
-    grid.res("RDS", "VA", "VB", STEP_LENGTH, "VA-VB = (VREFP-VREFN)/37")
+    grid.res("RDS", "VA", "VB", STEP_LENGTH, "VA-VB = (VREFP-VREFN)/45, a step of about 0.95 mV at x")
     grid.res("RD2", "VB", "VREFN", DIVIDER_LENGTH)
     grid.mim("CVA", "VA", "VSS", FILTER_SIDE, "0.5 pF, filters reference steps of the DACs")
     grid.mim("CVB", "VB", "VSS", FILTER_SIDE)
@@ -143,11 +143,12 @@ def main(path):
              "latch tail, strong so the latch regenerates at once")
     grid.mos("MS1", "nfet_01v8", "SP", "PA", "SX", "VSS", 8, 1, "latch input, offset shrinks by the preamp gain")
     grid.mos("MS2", "nfet_01v8", "SQ", "PB", "SX", "VSS", 8, 1)
-    grid.mos("MS3", "nfet_01v8", "LA", "LB", "SP", "VSS", 4, 2,
+    grid.mos("MS3", "nfet_01v8", "LA", "LB", "SP", "VSS", 8, 2,
              "large, since this pair's mismatch set most of the raw offset and moved it with the supply")
-    grid.mos("MS4", "nfet_01v8", "LB", "LA", "SQ", "VSS", 4, 2)
-    grid.mos("MS5", "pfet_01v8", "LA", "LB", "VDD", "VDD", 2, 0.5)
-    grid.mos("MS6", "pfet_01v8", "LB", "LA", "VDD", "VDD", 2, 0.5)
+    grid.mos("MS4", "nfet_01v8", "LB", "LA", "SQ", "VSS", 8, 2)
+    grid.mos("MS5", "pfet_01v8", "LA", "LB", "VDD", "VDD", 4, 2,
+             "large too, since this pair's mismatch moved the offset with the supply at ff_hot")
+    grid.mos("MS6", "pfet_01v8", "LB", "LA", "VDD", "VDD", 4, 2)
     grid.mim("CRA", "LA", "VSS", 4, "slows regeneration to a few ns")
     grid.mim("CRB", "LB", "VSS", 4)
     grid.mos("MR1", "pfet_01v8", "LA", "CKB", "VDD", "VDD", 0.42, 0.15, "reset while CLK is high")
