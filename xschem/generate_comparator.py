@@ -14,7 +14,7 @@ INPUT_LENGTH = 0.15
 TAIL_LENGTH = 4
 TAIL_UNIT_FINGERS = 4
 LARGEST = 8
-LOAD_LENGTH = 80
+LOAD_LENGTH = 107
 DIVIDER_LENGTH = 1328
 STEP_LENGTH = 60
 FILTER_SIDE = 16
@@ -102,16 +102,16 @@ def main(path):
     # bias
     grid.mos("MP0", "pfet_01v8_lvt", "ICMP", "ICMP", "VDD", "VDD", 8, 2,
              "ICMP diode, 2 uA, low Vt keeps it near VDD-0.6 V")
-    grid.mos("MP1", "pfet_01v8_lvt", "NB", "ICMP", "VDD", "VDD", 3, 2, "0.75 uA")
-    grid.tails("MN0", 16, "NB", "16 tail units of 47 nA")
+    grid.mos("MP1", "pfet_01v8_lvt", "NB", "ICMP", "VDD", "VDD", 2.25, 2, "0.56 uA, keeps the cell within 15 uA")
+    grid.tails("MN0", 16, "NB", "16 tail units of 35 nA")
 
     # preamp
-    grid.tails("MT", 128, "TAIL", "tail, 6 uA, 128 units")
+    grid.tails("MT", 128, "TAIL", "tail, 4.5 uA, 128 units")
     grid.inputs("M1", 64, "PA", "INP", "TAIL",
                 "input pair, 64 units a side, low Vt for CM down to 0.65 V at ss_cold. Each input and trim pair "
                 "has its own p-well (deep n-well) on its source, so that the input CM moves no gm by body effect")
     grid.inputs("M2", 64, "PB", "INN", "TAIL")
-    grid.res("RLA", "VDD", "PA", LOAD_LENGTH, "90 kOhm, 4.5 uA, gain about 8, drop kept below 0.5 V for the input CM at ff_hot and 1.62 V")
+    grid.res("RLA", "VDD", "PA", LOAD_LENGTH, "120 kOhm, 3.4 uA, gain about 8, drop kept below 0.5 V for the input CM at ff_hot and 1.62 V")
     grid.res("RLB", "VDD", "PB", LOAD_LENGTH)
     grid.mim("CLA", "PA", "VSS", LOAD_SIDE, "50 fF, noise bandwidth")
     grid.mim("CLB", "PB", "VSS", LOAD_SIDE)
