@@ -17,13 +17,15 @@ CELLS = ("bias", "ota", "gainnet", "finedac", "comparator")
 # Each run is one conversion on the real circuit, with its trim code static from
 # the operating point on: track x = 0, open the tops, move the P array onto the
 # VREFL bus, then strobe once a trial while the bus level is searched. The trial
-# level is x = 2 (VREFL - VCM), the converter's own DAC, so the driver, the
-# array's charge injection and the comparator all count, and one held sample
-# serves a whole search. Code 32 gives the raw offset, and a code 16 away gives
-# the step. Each later run takes the code predicted from that step, until the
-# best code's neighbour towards zero has run too. The trimmed residual is the
-# best code's own run. The search runs at 1.8 V, and its best code then runs
-# again near both ends of the input range and at both supply limits.
+# level is -2 (VREFL - VCM), minus the input x at which the comparator trips,
+# and the flip point at x = 0 measures the offset. The bus is the converter's
+# own DAC, so the driver, the array's charge injection and the comparator all
+# count, and one held sample serves a whole search. Code 32 gives the raw
+# offset, and a code 16 away gives the step. Each later run takes the code
+# predicted from that step, until the best code's neighbour towards zero has run
+# too. The trimmed residual is the best code's own run. The search runs at
+# 1.8 V, and its best code then runs again near both ends of the input range
+# and at both supply limits.
 TIMING = dict(topen=0.3e-6, tfirst=0.5e-6, tperiod=0.5e-6)
 TSTEP = "10n"
 WINDOWS = 40         # trial windows a run can hold
