@@ -108,6 +108,29 @@ The ota core is drawn by `layout/ota.tcl` from the kit's own Magic device genera
 
 **Offset search level.** The trim search drives the VREFL bus from a bench source through 1 kOhm, in place of the thermometer DAC and its buffer, because it needs levels finer than the 12.5 mV DAC step. Every other block of the signal path is the converter's own.
 
+## Crossing runs
+
+`make crossings` runs each block's shortest bench once, outside CI, at four crossings of the specification's ranges: ss at -40 C and 1.98 V (ss_cold_hv), ff at 85 C and 1.62 V (ff_hot_lv), ss at -40 C and 1.62 V with res and cap low (ss_rc_low), and ff at 85 C and 1.98 V with res and cap high (ff_rc_high). Mismatch benches run two fixed-seed samples. The ota is the extracted layout and every other block is the schematic. The table is the last run, on the committed design, after the buffer's zero resistor was lengthened. An earlier run of the same target had found `refbuf_pm` at 57.2 degrees at ss_rc_low, which is mended above.
+
+| Block | Bench and figure | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high | Limit |
+|---|---|---|---|---|---|---|
+| bias | `bias_ramp` slow over fast ramp, and each over live | 1.00 | 1.00 | 1.00 | 1.00 | 0.9 to 1.1 |
+| bias | `bias_ramp` ota current | 1.66 uA | 2.56 uA | 2.52 uA | 1.61 uA | none |
+| ota | `ota_loop` differential phase margin | 76.6 deg | 69.7 deg | 73.4 deg | 74.5 deg | 60 deg |
+| ota | `ota_loop` common-mode phase margin | 77.1 deg | 62.6 deg | 71.2 deg | 69.6 deg | 55 deg |
+| ota, gainnet | `ota_step` settling to 1 mV | 577 ns | 343 ns | 335 ns | 653 ns | 1000 ns |
+| ota | `ota_psrr` at 100 kHz, worst of 2 samples | 82.9 dB | 87.6 dB | 91.3 dB | 90.2 dB | 50 dB |
+| refbuf | `refbuf_loop` phase margin | 76.0 deg | 69.4 deg | 63.0 deg | 81.6 deg | 60 deg |
+| thermdac | `thermdac_levels` top parasitic | 0.174 % | 0.220 % | 0.233 % | 0.162 % | 0.25 % |
+| thermdac | `thermdac_levels` breakpoint error | 0.044 unit | 0.055 unit | 0.057 unit | 0.039 unit | 0.1 unit |
+| comparator | `offset` trimmed, worst of 2 samples | -0.46 mV | -0.45 mV | 0.55 mV | -0.15 mV | 1.5 mV |
+| comparator | `offset` at the ends of the range | -0.82 mV | -0.57 mV | 0.45 mV | -0.39 mV | 1.5 mV |
+| comparator | `offset` held at 1.62 V and 1.98 V | -0.33 mV | 0.42 mV | 0.67 mV | -0.33 mV | 1.5 mV |
+| comparator | `offset` trim step at x | 0.93 mV | 0.99 mV | 1.07 mV | 0.88 mV | 1.6 mV |
+| finedac, whole converter | `convert` code error, map 8/28/56 | 0 | 0 | 0 | 0 | 1 LSB |
+
+The run took 11 minutes of wall time on 3 cores. At ff_rc_high the ota's settling (653 ns) and at ss_rc_low the buffer's phase margin (63 degrees) have the least room. Every row also stands in `signoff/crossings/mysplin.toml`, which `make crossings` judges.
+
 ## CPU time of the benches
 
 Each figure is the time of one single-threaded ngspice run, as printed by the deck's `rusage` (or, for the offset search, by the script for each sample), taken from the whole `signoff run` of CI in a fresh clone on this 8-core machine, with every bench at reltol 1e-4 and a 20 ns time-step cap. Runs shared the cores, so a figure is close to the CPU time of its run. Benches not listed take a few seconds.
