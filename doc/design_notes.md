@@ -100,6 +100,50 @@ The ota core is drawn by `layout/ota.tcl` from the kit's own Magic device genera
 
 **Trim step at x too large.** Symptom: the offset bench measured 20 to 27 mV a code at x with the first input pair, and 3.7 to 3.9 mV with 512 um^2 a side. Cause: the input pair's gate capacitance is part of Cp, so a step counts 2 (1 + Cp/32C) times at x, up to five times here. Fix: input units at L = 0.15 um (77 um^2 a side) and a smaller divider step. Because the divider runs from VDD, the step still spreads by about 1.5 times from ss_cold to ff_hot.
 
+**Raw offset set by the latch.** Symptom: raw offset sigma of 22 mV to 25 mV at x, against a trim range of about 62 mV. Cause: sensitivity runs on the first comparator (`benches/offset_sensitivity.py`: each device group moved by its own sigma from the kit's mismatch model, alone, at tt, schematic) named the latch's cross-coupled NMOS as the dominant contributor.
+
+| Contributor, first comparator | Sigma at x | Share of variance |
+|---|---|---|
+| Latch cross-coupled NMOS (1/0.15) | 14.67 mV | 87.0 % |
+| Latch inputs (4/0.5) | 3.54 mV | 5.1 % |
+| Input pair | 2.63 mV | 2.8 % |
+| Trim pairs | 2.41 mV | 2.4 % |
+| Driver and fine arrays | 2.33 mV | 2.2 % |
+| Latch PMOS | 1.06 mV | 0.5 % |
+| Trim tails | 0.43 mV | 0.1 % |
+| Resets, buffers, loads and latch capacitors | below 0.2 mV | below 0.1 % |
+
+The groups add up to 15.7 mV against the 22.5 mV of CI's 20 samples, so this linear estimate reads low. The preamp gain was about 5, and the trim pairs carried as much current as the input pair. Fix: latch inputs 8/1, latch NMOS 8/2 and PMOS 4/2, the main pair at twice the current density of the trim units (128 tail units, 4.5 uA), and 120 kOhm loads for a preamp gain of about 8. The raw sigma is now 3.5 mV to 5.3 mV at x (tt to ff_hot, 20 samples of `signoff sim ... offset` on the schematic).
+
+**Trim followed the supply.** Cause: the trim divider ran from VDD, so a correction scaled with the supply and its ripple. Fix: the divider runs between VREFP and VREFN (0.27 uA, VA - VB = (VREFP - VREFN)/45), with a 0.5 pF MIM on each of its rails. The step is now 0.88 mV to 0.99 mV at x.
+
+**Trim step read 1.725 mV in one sample.** Cause: the step was fitted over neighbouring codes, so the search resolution of 0.25 mV and the carry between codes 31 and 32 set it. Fix: a run at a code 16 away from 32 sets the step.
+
+**Ends read -1.1 mV and +0.9 mV with no mismatch.** Cause: the driver's gain error of about 0.16 % (the 100 Ohm source and the finite loop gain). Fix: the residual at the ends is referred to the driver's own output at the sampling instant, so a gain error is not counted as offset. About 0.2 mV remains with no mismatch.
+
+**Offset moved with the supply.** Symptom: in samples with comparator mismatch alone, the residual moved by up to -4 mV per volt of supply. Cause: sensitivity runs at 1.62 V and 1.98 V showed the latch NMOS (ss_cold) and the latch PMOS (ff_hot) changing their share, the PMOS from 0.56 mV to 1.94 mV per sigma. Fix: both cross-coupled pairs enlarged twice. A systematic slope of about +2 mV/V remains with no mismatch at all, and its source is not named yet.
+
+**Input pair near triode at ff_hot and 1.62 V.** Symptom: with 150 kOhm loads, the held residual reached 14 mV and the ends 8.9 mV. Fix: the load drop is kept below 0.5 V.
+
+**Trim correction moved with the input common mode.** Symptom: with no mismatch at code 8, the residual at the two ends differed by 1.4 mV. Fix: each input and trim pair has its body on its own source, which brought the spread to 0.9 mV. Note that a drawn comparator needs a p-well in deep n-well for each pair.
+
+**Check labels clashed with node names.** Symptom: lines labelled "low" and "high" printed by ngspice failed to parse. Fix: the labels were renamed.
+
+**Comparator drew 16.6 uA at tt.** Fix: the bias mirror scaled by 0.75, with the loads scaled to keep their drop, giving 13.4 uA.
+
+**Held offset missed at ff_hot (pending).** The row `offset_held` asks each sample, trimmed at 1.8 V, to stay within 1.5 mV at 1.62 V and 1.98 V. Attempts, each a 20-sample run of the offset bench on the schematic:
+
+| Attempt | Change | Worst held residual |
+|---|---|---|
+| 1 | trim taken from VREFP and VREFN, loads raised to 150 kOhm for more preamp gain | 14 mV at ff_hot (input pair near triode at 1.62 V) |
+| 2 | latch cross-coupled pairs enlarged | 2.45 mV |
+| 3 | loads at 90 kOhm, trim step of about 0.95 mV | 1.55 mV |
+| final | tail bias at 0.75 of its former value, loads at 120 kOhm for the power | 1.73 mV at ff_hot sample 20 (1 of 40 values outside; ss_cold and tt within) |
+
+In the final ff_hot run (`signoff sim signoff/mysplin.toml offset --corner ff_hot --samples 20`, 3.0 min wall on 8 cores, 18 CPU-min) the residual at 1.98 V minus that at 1.62 V averages +0.98 mV (+2.7 mV/V) over the 20 samples and reaches +3.0 mV (+8.3 mV/V) in sample 20, whose trimmed residual is only +0.11 mV. The trim itself no longer follows the supply, so what remains is the untrimmed circuit's own supply dependence: a systematic slope, about +2 mV/V in the run with no mismatch noted above, plus a part that follows each sample's mismatch. Its source is not named yet; candidates are the latch, whose inputs sit at VDD less the load drop, and the charge that the VDD-swing switch gates inject into the arrays. The row stays in `signoff/pending` with its best figure, 1.55 mV (attempt 3) and 1.73 mV on the committed design.
+
+**200-sample run.** `make offset200` ran the final comparator at tt with three samples in parallel, and 122 of the 200 samples finished before it was stopped to free the machine. Over those 122 samples the raw sigma is 3.49 mV at x (mean +1.32 mV), the step 0.897 mV to 0.988 mV, no sample lies outside the trim range, the worst trimmed residual is -0.528 mV, the worst at the ends -0.785 mV and the worst held -1.353 mV. Its contributors are the input pair 2.95 mV (70 %), the trim pairs 1.42 mV (16 %), the latch inputs 1.11 mV (10 %) and the latch NMOS 0.71 mV (4 %), with every other group below 0.1 mV. The first two samples of a run drew nearly the same raw offset at every corner, which was seen but not looked into.
+
 **Offset search read stale results.** Symptom: after a new transient every trial read the same output, and a new trim code had no effect. Cause: a `stop` from the previous run stayed set, and `reset` reloads the deck, undoing earlier `alter` commands. Fix: `delete all` and `reset` before each run, then apply the trim code and level.
 
 **Record bench read the second map from the start.** Symptom: the first four conversions of `record` reported map 24/48/56 instead of 24/32/40. Cause: ngspice pastes a braced expression into a B-source without parentheses, so `{a} + {b - c} * ramp` became `a + b - c * ramp`. Fix: every braced term of the map sources sits in its own parentheses, and a short check deck showed the step at the change time.
