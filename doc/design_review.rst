@@ -139,7 +139,10 @@ built yet.
      - Serious
      - Trim voltages taken from the references, not from VDD.
      - Own row ``offset_held`` (trim at 1.8 V, held at 1.62 V and 1.98 V);
-       ``ripple`` bench at a trim code far from 32.
+       ``ripple`` bench at a trim code far from 32. The row is still open at
+       1.73 mV (ff_hot, one sample of 20) after three recorded attempts,
+       because the untrimmed circuit moves by about 2.7 mV/V, and stands in
+       ``signoff/pending``.
    * - L3
      - Raw offset sigma 22.5 mV at x at tt against a trim range of about
        62 mV, so about one part in 170 cannot be trimmed.

@@ -15,34 +15,42 @@ controller --> sky130_fd_sc_hd drivers --> every switch <-----------------------
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, from the whole `signoff run` of CI (`make check`) on the committed circuits. Worst means the worst value over the corners tt, ss_cold and ff_hot, and over 20 fixed-seed mismatch samples where a row has them. No block is drawn yet, so no figure comes from an extracted layout, and the real-number model does not exist yet.
+Every figure below comes from the whole `signoff run` of CI (`make check` in a fresh clone of the committed design, 2026-12-23). Worst means the worst value over the corners tt, ss_cold and ff_hot, and over 20 fixed-seed mismatch samples where a row has them. The View column says which netlist of the ota the run used. The ota is drawn (`layout/ota.tcl`, 93.72 um by 110.56 um, 10394 um^2) and every bench that holds it simulates its extracted layout with wire capacitance. Every other block is simulated from its schematic netlist with estimated loads on the wires between blocks. Note that signoff prints "met on the schematic" for these rows too, because the other blocks are schematics. The real-number model does not exist yet.
 
-| Figure | Worst | Limit | Bench | Corners |
-|---|---|---|---|---|
-| Code error, record of 8 conversions across every segment with a map change | 0 LSB | ±1 LSB | record | tt |
-| Code error, three DC inputs in linear mode | 0 LSB | ±1 LSB | dc_linear | all |
-| Code error, three DC inputs in map 16/24/32 | 0 LSB | ±1 LSB | dc_pwl | all |
-| Code error, both end segments of map 8/28/56 | 0 LSB | ±1 LSB | convert | all |
-| Offset at x after trim | 1.13 mV | ±1.5 mV | offset | all, 20 samples |
-| Offset at x at trim code 32 (printed) | -57 to 53 mV | none | offset | all, 20 samples |
-| Code shift under 63 to 85 mVpp supply ripple with 1 ns edges | 0 LSB | ±1 LSB | ripple | all |
-| Rippled supply range | 1.625 V to 1.970 V | 1.62 V to 1.98 V | ripple | all |
-| Bias current, slow ramp over fast ramp, and each over the live operating point | 1.00 | 0.9 to 1.1 | startup | all |
-| Clocks from conversion start to VALID | 15 | 16 | startup | all |
-| Total power, references and controller estimate included | 196 uW | 350 uW | power | tt |
-| Driver differential phase margin | 68.9 deg | 60 deg | ota_loop | all |
-| Driver common-mode phase margin | 65.5 deg | 55 deg | ota_loop | all |
-| Driver settling to 1 mV of a 1.6 V step | 568 ns | 1000 ns | ota_step | all |
-| Driver PSRR at 100 kHz | 66.6 dB | 50 dB | ota_psrr | all, 20 samples |
-| Driver PSRR at 1 MHz (stretch, unmet) | 47.7 dB | 50 dB | ota_psrr | all, 20 samples |
-| Reference buffer phase margin with the P array | 72.0 deg | 60 deg | refbuf_loop | all |
-| Buffer L minus H offset, sigma (open) | 2.1 mV | 0.8 mV | refbuf_offset | all, 20 samples |
+| Figure | Worst | Limit | Bench | Corners | View |
+|---|---|---|---|---|---|
+| Code error, record of 8 conversions across every segment with a map change | 0 LSB | ±1 LSB | record | tt | extracted ota |
+| Code error, three DC inputs in linear mode | 0 LSB | ±1 LSB | dc_linear | all | extracted ota |
+| Code error, three DC inputs in map 16/24/32 | 0 LSB | ±1 LSB | dc_pwl | all | extracted ota |
+| Code error, both end segments of map 8/28/56 | 0 LSB | ±1 LSB | convert | all | extracted ota |
+| Offset at x after trim | -0.51 mV | ±1.5 mV | offset | all, 20 samples | extracted ota |
+| Offset at x at trim code 32 (printed) | -8.1 to 13.6 mV | none | offset | all, 20 samples | extracted ota |
+| Offset sigma at x at trim code 32 | 5.28 mV | 12 mV | offset | all, 20 samples | extracted ota |
+| Trim step at x | 0.88 to 1.01 mV | 1.6 mV | offset | all, 20 samples | extracted ota |
+| Offset at x = ±0.7 V with the code trimmed at x = 0 | -0.83 mV | ±1.5 mV | offset | all, 20 samples | extracted ota |
+| Offset at x = 0 held at 1.62 V and 1.98 V (open) | 1.73 mV | ±1.5 mV | offset | all, 20 samples | extracted ota |
+| Code shift under 63 to 85 mVpp supply ripple with 1 ns edges, trim code 8 | 0 LSB | ±1 LSB | ripple | all | extracted ota |
+| Rippled supply range | 1.625 V to 1.970 V | 1.62 V to 1.98 V | ripple | all | extracted ota |
+| Bias current, slow ramp over fast ramp, and each over the live operating point | 1.00 | 0.9 to 1.1 | startup | all | extracted ota |
+| Clocks from conversion start to VALID | 15 | 16 | startup | all | extracted ota |
+| Total power, references and controller estimate included | 208 uW | 350 uW | power | tt | extracted ota |
+| Driver differential phase margin | 69.2 deg | 60 deg | ota_loop | all | extracted ota |
+| Driver common-mode phase margin | 63.7 deg | 55 deg | ota_loop | all | extracted ota |
+| Driver settling to 1 mV of a 1.6 V step | 650 ns | 1000 ns | ota_step | all | extracted ota |
+| Driver PSRR at 100 kHz | 61.3 dB | 50 dB | ota_psrr | all, 20 samples | extracted ota |
+| Driver PSRR at 1 MHz (stretch, unmet) | 42.4 dB | 50 dB | ota_psrr | all, 20 samples | extracted ota |
+| Ota open-loop DC gain, alone (`signoff/ota.toml`) | 75.8 dB | 70 dB | ota_open | all | extracted ota |
+| Ota area | 10394 um^2 | none | drawn layout | | layout |
+| Reference buffer phase margin with the P array | 69.2 deg | 60 deg | refbuf_loop | all | schematic |
+| Buffer L minus H offset, sigma at 0.6 V, 0.9 V and 1.2 V | 0.69 mV | 0.8 mV | refbuf_offset | all, 20 samples | schematic |
+| Thermometer DAC top-plate parasitic share | 0.213 % | 0.25 % | thermdac_levels | all | schematic |
+| Thermometer DAC level error at codes 8, 32 and 56 | 0.052 unit | 0.1 unit | thermdac_levels | all | schematic |
 
-The controller's share of the power is an estimate of 10 uA at 1.8 V, because the co-simulated controller draws no current. The rows that are still open stand in `signoff/pending` with their reasons.
+The controller's share of the power is an estimate of 10 uA at 1.8 V, because the co-simulated controller draws no current. The ota's open-loop gain is 75.8 dB alone, and 67.1 dB at ff_hot with the gain network as its load (extracted, a run recorded in `doc/design_notes.md`). The loop and settling rows include that load. The rows that are still open stand in `signoff/pending` with their reasons.
 
 ## Quick start
 
-On a fresh machine with the tools below, run one demonstration conversion in each end segment at the typical corner (about four minutes):
+On a fresh machine with the tools below, run one demonstration conversion in each end segment at the typical corner (about five minutes):
 
 ```
 make demo

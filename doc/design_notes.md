@@ -140,7 +140,7 @@ The groups add up to 15.7 mV against the 22.5 mV of CI's 20 samples, so this lin
 | 3 | loads at 90 kOhm, trim step of about 0.95 mV | 1.55 mV |
 | final | tail bias at 0.75 of its former value, loads at 120 kOhm for the power | 1.73 mV at ff_hot sample 20 (1 of 40 values outside; ss_cold and tt within) |
 
-In the final ff_hot run (`signoff sim signoff/mysplin.toml offset --corner ff_hot --samples 20`, 3.0 min wall on 8 cores, 18 CPU-min) the residual at 1.98 V minus that at 1.62 V averages +0.98 mV (+2.7 mV/V) over the 20 samples and reaches +3.0 mV (+8.3 mV/V) in sample 20, whose trimmed residual is only +0.11 mV. The trim itself no longer follows the supply, so what remains is the untrimmed circuit's own supply dependence: a systematic slope, about +2 mV/V in the run with no mismatch noted above, plus a part that follows each sample's mismatch. Its source is not named yet; candidates are the latch, whose inputs sit at VDD less the load drop, and the charge that the VDD-swing switch gates inject into the arrays. The row stays in `signoff/pending` with its best figure, 1.55 mV (attempt 3) and 1.73 mV on the committed design.
+In the final ff_hot run (`signoff sim signoff/mysplin.toml offset --corner ff_hot --samples 20`, 3.0 min wall on 8 cores, 18 CPU-min) the residual at 1.98 V minus that at 1.62 V averages +0.98 mV (+2.7 mV/V) over the 20 samples and reaches +3.0 mV (+8.3 mV/V) in sample 20, whose trimmed residual is only +0.11 mV. The trim itself no longer follows the supply, so what remains is the untrimmed circuit's own supply dependence: a systematic slope, about +2 mV/V in the run with no mismatch noted above, plus a part that follows each sample's mismatch. Its source is not named yet; candidates are the latch, whose inputs sit at VDD less the load drop, and the charge that the VDD-swing switch gates inject into the arrays. The row stays in `signoff/pending` with its best figure, 1.55 mV (attempt 3) and 1.73 mV on the committed design. In CI's run the row lists 106 of its 120 values, because signoff keeps one of two equal values of a sample. Every sample printed both, and in 14 samples at tt and ss_cold the two supplies gave the same residual at the search's resolution of 0.25 mV.
 
 **200-sample run.** `make offset200` ran the final comparator at tt with three samples in parallel, and 122 of the 200 samples finished before it was stopped to free the machine. Over those 122 samples the raw sigma is 3.49 mV at x (mean +1.32 mV), the step 0.897 mV to 0.988 mV, no sample lies outside the trim range, the worst trimmed residual is -0.528 mV, the worst at the ends -0.785 mV and the worst held -1.353 mV. Its contributors are the input pair 2.95 mV (70 %), the trim pairs 1.42 mV (16 %), the latch inputs 1.11 mV (10 %) and the latch NMOS 0.71 mV (4 %), with every other group below 0.1 mV. The first two samples of a run drew nearly the same raw offset at every corner, which was seen but not looked into.
 
@@ -177,17 +177,20 @@ The run took 11 minutes of wall time on 3 cores. At ff_rc_high the ota's settlin
 
 ## CPU time of the benches
 
-Each figure is the time of one single-threaded ngspice run, as printed by the deck's `rusage` (or, for the offset search, by the script for each sample), taken from the whole `signoff run` of CI in a fresh clone on this 8-core machine, with every bench at reltol 1e-4 and a 20 ns time-step cap. Runs shared the cores, so a figure is close to the CPU time of its run. Benches not listed take a few seconds.
+Each figure is the time of one single-threaded ngspice run, as printed in its log by ngspice ("Total elapsed time") or, for the offset search, by the script for each sample. They come from the whole `signoff run` of CI in a fresh clone on this 8-core machine (2026-12-23), with every bench at reltol 1e-4 and a 20 ns time-step cap, the ota extracted and every other block from its schematic. Eight runs shared the eight cores, so a figure is close to the CPU time of its run.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| record (8 conversions) | 599 s | not run (tt row) | not run (tt row) |
-| dc_linear (3 conversions) | 263 s | 253 s | 225 s |
-| dc_pwl (3 conversions) | 237 s | 236 s | 221 s |
-| convert (2 conversions) | 168 s | 175 s | 149 s |
-| startup (two ramps, two conversions) | 285 s | 263 s | 234 s |
-| ripple (3 conversions and the bank) | 628 s | 602 s | 606 s |
-| power (1 conversion) | 93 s | not run (tt row) | not run (tt row) |
-| offset, each of 20 samples | 9 to 28 s | 10 to 26 s | 9 to 29 s |
+| record (8 conversions) | 1143 s | not run (tt row) | not run (tt row) |
+| ripple (3 conversions and the bank) | 997 s | 954 s | 1025 s |
+| startup (two ramps, two conversions) | 468 s | 443 s | 487 s |
+| dc_pwl (3 conversions) | 405 s | 395 s | 395 s |
+| dc_linear (3 conversions) | 402 s | 373 s | 378 s |
+| convert (2 conversions) | 268 s | 279 s | 273 s |
+| power (1 conversion) | 213 s | not run (tt row) | not run (tt row) |
+| offset, each of 20 samples | 43 to 69 s | 48 to 69 s | 51 to 74 s |
+| thermdac_levels | 7 s | 6 s | 7 s |
+| ota_loop, ota_step, refbuf_loop, and each sample of ota_psrr and refbuf_offset | about 1 s | about 1 s | about 1 s |
 
-One conversion takes about 75 s at tt in the record run, within the 1.5 minutes of the CPU budget, and the offset search stays within 30 s a sample. The whole `signoff run` took 19 minutes of wall time on 8 cores.
+The whole run took 208 CPU minutes, over the plan's 150, and 35.8 minutes of wall time on 8 cores, because the longest benches were listed last and started last. Since the first CI run every converter bench costs 1.5 to 1.9 times as much and the offset search 2 to 3 times, which the comparator's growth to 120 transistors in units of one size and the buffer and array repairs would explain, though no run has profiled it. The extracted ota costs nothing measurable: `convert` at tt took 274 s with it and 271 s with the ota's schematic in two runs side by side. The benches are now listed longest first, and a list schedule of the measured times on 8 cores gives 26 minutes for the sign-off. One conversion takes about 140 s at tt in the record run, against the plan's 1.5 minutes, and the record bench takes 19 minutes against the plan's 15.
+
