@@ -51,9 +51,21 @@ module mysplin_ctrl (
 
   assign next_phase = phase + 4'd1;
 
-  // sequence on rising edges
+  // Release RST_N through two flip-flops, so that every phase bit leaves reset
+  // on the same clock edge. Assertion stays asynchronous.
+  logic [1:0] release_sync;
+  logic       run_n;
+
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+    if (!rst_n) release_sync <= 2'b00;
+    else        release_sync <= {release_sync[0], 1'b1};
+  end
+
+  assign run_n = release_sync[1];
+
+  // sequence on rising edges
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n) begin
       phase       <= 4'd15;
       break1      <= 6'd16;
       break2      <= 6'd32;
@@ -119,8 +131,8 @@ module mysplin_ctrl (
 
   // Open the inputs and join the buses on the falling edge of clock 4. Tracking
   // restarts on the falling edge of clock 0, so it lasts 4 us in all.
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(negedge clk or negedge run_n) begin
+    if (!run_n) begin
       track <= 1'b1;
       bus   <= 1'b0;
     end else if (phase == 4'd4) begin
