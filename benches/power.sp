@@ -26,8 +26,9 @@ meas tran refn_avg avg refn_w from=2.5u to=18.5u
 meas tran cm_avg avg cm_w from=2.5u to=18.5u
 
 * The controller runs in d_cosim and draws no current here. Its share is the
-* pre-layout estimate of 10 uA at 1.8 V, not taken from a synthesised netlist.
-let controller_uw = 18
+* routed netlist's power at tt from the flow bench (11.3 uW, input activity 0.1,
+* run of 2026-12-23), which fails if its own figure grows past this by 10 %.
+let controller_uw = 11.3
 let analog_uw = supply_avg * 1e6
 let reference_uw = (refp_avg + refn_avg + cm_avg) * 1e6
 let total_uw = analog_uw + reference_uw + controller_uw
