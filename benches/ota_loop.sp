@@ -87,5 +87,10 @@ if mcm[0] > 1
 end
 let loop_dc_db = db(mdiff[0])
 print pm_diff_deg pm_cm_deg loop_dc_db
+
+* Keep both loop gains for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt mdiff pdiff mcm pcm
 .endc
 .end

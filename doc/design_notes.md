@@ -8,6 +8,14 @@ Each entry is a failure met while the converter was designed, with its symptom, 
 
 **Node lists read backwards.** Symptom: with the first wrapper, control outputs landed on the wrong nodes. Cause: the shim maps the first node of a port to its leftmost bit. Fix: every port counts upwards from the left, in node-list order.
 
+## Controller through the flow
+
+The flow bench (`benches/flow.py`) takes `mysplin_ctrl` through the stock sky130hd flow with CORNERS = slow fast (ss at -40 C and 1.60 V, ff at -40 C and 1.95 V), a 5 % derate and the 1 MHz clock, then times the routed netlist with its extracted parasitics in OpenSTA, one corner at a time. A run on 2026-12-23 (one core, 294 s) gave 976 cells, no routing or antenna violation, a worst setup slack of 296.7 ns and a worst hold slack of 0.099 ns (fast), and 11.3 uW at tt with an input activity of 0.1. RST_N reaches exactly the two synchroniser flip-flops directly.
+
+**Hold repair filled the block with delay cells.** Symptom: 178 delay gates and 171 delay buffers in a block of 800 cells. Cause: a clock uncertainty of 1 ns, which applies to hold as well as setup. Fix: 0.25 ns.
+
+**The first VALID moved by two clocks.** The reset release now passes two flip-flops on CLK, so every conversion after a release starts two clocks later (the 17th rising edge after the release brings VALID). The converter benches were brought back in line with it.
+
 ## Leaf cells
 
 **Fine CDAC netlist fails with no message.** Symptom: xschem exited with status 10 and wrote a netlist. Cause: the two segment-rail gates closed on the complement of a control, and the generator appended `B` to a name that already ended in one, leaving `ENDLBB` undriven. xschem's log (`-l`) named the node. Fix: the gate helper takes the complement's name explicitly.
