@@ -171,6 +171,27 @@ built yet.
        other six leaves still come from their generators.
      - ``make redraw-check`` for the ota (netgen: circuits match uniquely).
        The other leaves are listed in ``signoff/pending``.
+   * - L6
+     - RST_N was released straight into the controller's asynchronous resets.
+       A release within the recovery time before a rising CLK edge can leave
+       some phase bits in reset and others counted, so the first conversion
+       starts part-way through its sequence.
+     - Moderate
+     - The release passes two flip-flops on CLK, and assertion stays
+       asynchronous. ``conversion_clocks`` counts from the first clock 0, and
+       the datasheet gives the latency.
+     - ``logic`` bench: the first VALID on exactly the 17th rising edge for
+       releases at several offsets from the edge; ``flow`` bench: two
+       flip-flops reached by RST_N directly; planted logic fault that bypasses
+       the synchroniser.
+   * - L7
+     - No bench estimated noise, although the comparator's resistor-loaded
+       preamp and the driver add noise that counts 2 (1 + Cp/32C) times at x
+       against a finest LSB of 6.25 mV.
+     - Moderate
+     - Noise at x from ``.noise`` of the driver and of the comparator's preamp
+       at each corner, printed as an estimate and used by the model.
+     - ``model`` bench.
    * - V1
      - A 6-bit trim cannot span 4 sigma of today's raw offset and still leave
        1.5 mV: 4 sigma at ff_hot needs a step of 3.28 mV at x.
@@ -184,6 +205,21 @@ built yet.
      - One budget at x: half a step of at most 0.8 mV, 0.3 mV for the drift
        with common mode and 0.3 mV for the drift with supply.
      - As L1 and L2.
+   * - V3
+     - Two synchroniser flip-flops put VALID on the 17th rising edge after the
+       release, so a count taken from the release reads 17 against 16, and the
+       start-up bench's first clock burst ended before VALID.
+     - Serious
+     - Count from the first clock 0 and lengthen the bursts (L6).
+     - ``startup`` bench (``conversion_clocks``).
+   * - V4
+     - In zero-delay RTL every phase bit sees the same release, so releases at
+       several offsets pass with or without a synchroniser, and the flow's
+       recovery check has hundreds of ns of slack either way.
+     - Serious
+     - Check the synchroniser's exact latency, count the flip-flops that RST_N
+       reaches in the routed netlist, and plant the bypass as the logic fault.
+     - As L6.
    * - V5
      - Closing sigma(L - H) by area alone takes 6.9 times the input area,
        which puts the thermometer top parasitic at 2.2 % to 3.8 % and the
