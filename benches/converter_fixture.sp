@@ -30,10 +30,11 @@ vclk_src clk_first 0 pulse(0 {vdd} {tclock} 1n 1n 499n 1u {cycles})
 vclk_again clk_src clk_first pulse(0 {vdd} {tclock2} 1n 1n 499n 1u)
 rclk clk_src clk 50
 
-* Reset released 0.3 us before the second rising edge of each run, which starts
-* the first conversion, and asserted again at tdown
-vrst_src rst_src 0 pwl(0 0 {tclock+1.2u} 0 {tclock+1.201u} {vdd} {tdown} {vdd} {tdown+1n} 0
-+ {tclock2+1.2u} 0 {tclock2+1.201u} {vdd})
+* Reset released 0.3 us before the first rising edge of each run and asserted
+* again at tdown. The controller's two release flip-flops take the first two
+* edges, so the third (tclock + 2 us) is clock 0 of the first conversion.
+vrst_src rst_src 0 pwl(0 0 {tclock-0.3u} 0 {tclock-0.299u} {vdd} {tdown} {vdd} {tdown+1n} 0
++ {tclock2-0.3u} 0 {tclock2-0.299u} {vdd})
 rrst rst_src rst_n 100
 
 * Input x of conversion n (x1 to x8), held from 2 us before the conversion starts,

@@ -6,6 +6,8 @@ Mysplin start-up on a slow and a fast supply ramp
 * follows the same way. A second bias cell on a steady supply gives the live
 * operating point. The controller cannot be restarted inside one ngspice run,
 * so both ramps share one transient.
+* Each release comes just before its clock starts, and the first burst of 18
+* clocks holds the two clocks of release latency and one 16-clock conversion.
 .param trim=32 tramp=1m rampstart=0 tclock=1.05m cycles=18 tdown=1.07m tup=1.17m tramp2=10u tclock2=1.23m
 .param map1=16 map2=32 map3=48 map1b=16 map2b=32 map3b=48 mapchange=1
 .param x1=0.0063 x2=0.0063 x3=0.0063 x4=0.0063 x5=0.0063 x6=0.0063 x7=0.0063 x8=0.0063
@@ -27,7 +29,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xp) v(xn) v(clk) v(rst_n) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(xdut.xcore.rst) v(xdut.xcore.xbias.nr) v(xlive.nr) i(vsense)
++ v(xdut.xcore.rst) v(xdut.xcore.thrst) v(xdut.xcore.xbias.nr) v(xlive.nr) i(vsense)
 + v(bp1_5) v(bp1_4) v(bp1_3) v(bp1_2) v(bp1_1) v(bp1_0) v(bp2_5) v(bp2_4) v(bp2_3) v(bp2_2) v(bp2_1) v(bp2_0)
 + v(bp3_5) v(bp3_4) v(bp3_3) v(bp3_2) v(bp3_1) v(bp3_0)
 tran 100n 1.25m
@@ -46,7 +48,7 @@ print ibias_ratio idle_ua ibias_live_ratio
 let ibias_live_ratio = bias_fast / live_fast
 print ibias_live_ratio
 wrdata startup_wave.txt v(xp) v(xn) v(clk) v(rst_n) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(xdut.xcore.rst) v(bp1_5) v(bp1_4) v(bp1_3) v(bp1_2) v(bp1_1) v(bp1_0) v(bp2_5) v(bp2_4) v(bp2_3) v(bp2_2) v(bp2_1) v(bp2_0)
++ v(xdut.xcore.rst) v(xdut.xcore.thrst) v(bp1_5) v(bp1_4) v(bp1_3) v(bp1_2) v(bp1_1) v(bp1_0) v(bp2_5) v(bp2_4) v(bp2_3) v(bp2_2) v(bp2_1) v(bp2_0)
 + v(bp3_5) v(bp3_4) v(bp3_3) v(bp3_2) v(bp3_1) v(bp3_0)
 rusage totalcputime
 .endc

@@ -116,39 +116,79 @@ def test_main_fails_without_a_waveform(tmp_path, monkeypatch):
     assert codes.main(["codes", str(tmp_path / "absent.txt")]) != 0
 
 
-def test_clock_count_to_valid():
-    time = np.arange(0, 20e-6, 10e-9)
-    clock = np.where((time % 1e-6) >= 0.5e-6, 0.0, SUPPLY)
+def startup_wave(releases, duration, extra_clocks=0, supply=SUPPLY):
+    """Clock rising every 1 us from 0.5 us, and for each release time the controller's
+    answer: clock 0 on the third edge after it, the thermometer reset opening 30 ns after
+    clock 1, VALID 30 ns after clock 14 (plus extra_clocks) for one clock"""
+    time = np.arange(0, duration, 10e-9)
+    clock = np.where(((time - 0.5e-6) % 1e-6) < 0.5e-6, supply, 0.0)
     clock[time < 0.5e-6] = 0.0
-    reset = np.where(time > 1.7e-6, SUPPLY, 0.0)
-    valid = np.where((time > 16.5e-6 + 1e-9) & (time < 17.5e-6), SUPPLY, 0.0)
-    columns = {"time": time, "v(clk)": clock, "v(rst_n)": reset, "v(valid)": valid}
+    edges = 0.5e-6 + 1e-6 * np.arange(int(duration / 1e-6) + 1)
+    reset = np.zeros_like(time)
+    therm = np.full_like(time, supply)
+    valid = np.zeros_like(time)
+    for index, release in enumerate(releases):
+        stop = releases[index + 1] - 2e-6 if index + 1 < len(releases) else duration
+        reset[(time > release) & (time < stop)] = supply
+        start = edges[edges > release][2]
+        therm[(time > start + 1e-6 + 30e-9) & (time < start + 16e-6)] = 0.0
+        done = start + (14 + extra_clocks) * 1e-6 + 30e-9
+        valid[(time > done) & (time < done + 1e-6)] = supply
+    return {"time": time, "v(clk)": clock, "v(rst_n)": reset, "v(valid)": valid, startup.THERM_RESET: therm}
+
+
+def test_clock_count_from_clock_0_to_valid():
+    columns = startup_wave([0.2e-6], 20e-6)
     assert startup.clocks_to_valid(columns, SUPPLY) == [15]
-    columns["v(valid)"] = np.where((time > 10.5e-6 + 1e-9) & (time < 11.5e-6), SUPPLY, 0.0)
-    assert startup.clocks_to_valid(columns, SUPPLY) == [9]
+    assert startup.release_latency(columns, SUPPLY) == [17]
+
+
+def test_clock_count_sees_a_late_or_early_valid():
+    assert startup.clocks_to_valid(startup_wave([0.2e-6], 22e-6, extra_clocks=1), SUPPLY) == [16]
+    assert startup.clocks_to_valid(startup_wave([0.2e-6], 22e-6, extra_clocks=-6), SUPPLY) == [9]
+
+
+def test_clock_count_holds_for_a_release_on_either_side_of_an_edge():
+    before = startup_wave([1.48e-6], 21e-6)
+    after = startup_wave([1.53e-6], 21e-6)
+    assert startup.clocks_to_valid(before, SUPPLY) == [15]
+    assert startup.clocks_to_valid(after, SUPPLY) == [15]
+    assert startup.release_latency(before, SUPPLY) == [17]
+    assert startup.release_latency(after, SUPPLY) == [17]
 
 
 def test_clock_count_for_each_reset_release():
-    time = np.arange(0, 40e-6, 10e-9)
-    clock = np.where((time % 1e-6) >= 0.5e-6, 0.0, SUPPLY)
-    reset = np.where(((time > 1.7e-6) & (time < 19e-6)) | (time > 21.7e-6), SUPPLY, 0.0)
-    valid = np.where(((time > 16.5e-6) & (time < 17.5e-6)) | ((time > 30.5e-6) & (time < 31.5e-6)), SUPPLY, 0.0)
-    columns = {"time": time, "v(clk)": clock, "v(rst_n)": reset, "v(valid)": valid}
-    assert startup.clocks_to_valid(columns, SUPPLY) == [15, 9]
+    columns = startup_wave([0.2e-6, 22.2e-6], 42e-6)
+    assert startup.clocks_to_valid(columns, SUPPLY) == [15, 15]
+    columns = startup_wave([0.2e-6, 22.7e-6], 42e-6, extra_clocks=1)
+    assert startup.clocks_to_valid(columns, SUPPLY) == [16, 16]
 
 
 def test_clock_count_refuses_a_conversion_that_never_ends():
-    time = np.arange(0, 20e-6, 10e-9)
-    clock = np.where((time % 1e-6) >= 0.5e-6, 0.0, SUPPLY)
-    reset = np.where(time > 1.7e-6, SUPPLY, 0.0)
-    columns = {"time": time, "v(clk)": clock, "v(rst_n)": reset, "v(valid)": time * 0}
+    columns = startup_wave([0.2e-6], 20e-6)
+    columns["v(valid)"] = columns["time"] * 0
     with pytest.raises(ValueError):
         startup.clocks_to_valid(columns, SUPPLY)
 
 
 def test_clock_count_refuses_a_reset_never_released():
-    time = np.arange(0, 5e-6, 10e-9)
-    columns = {"time": time, "v(clk)": time * 0, "v(rst_n)": time * 0, "v(valid)": time * 0}
+    columns = startup_wave([0.2e-6], 20e-6)
+    columns["v(rst_n)"] = columns["time"] * 0
+    with pytest.raises(ValueError):
+        startup.clocks_to_valid(columns, SUPPLY)
+
+
+def test_clock_count_refuses_a_garbled_wave():
+    columns = startup_wave([0.2e-6], 20e-6)
+    columns[startup.THERM_RESET] = np.full_like(columns["time"], SUPPLY)
+    with pytest.raises(ValueError):
+        startup.clocks_to_valid(columns, SUPPLY)
+    columns = startup_wave([0.2e-6], 20e-6)
+    del columns[startup.THERM_RESET]
+    with pytest.raises(ValueError):
+        startup.clocks_to_valid(columns, SUPPLY)
+    columns = startup_wave([0.2e-6], 20e-6)
+    columns["v(clk)"] = columns["time"] * 0
     with pytest.raises(ValueError):
         startup.clocks_to_valid(columns, SUPPLY)
 
