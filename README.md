@@ -82,7 +82,7 @@ Other targets run outside CI and write their results under `build/`:
 | xschem | Netlists the leaf cells |
 | Magic and netgen | Draw and extract the ota core, and compare netlists |
 | KLayout | DRC of the ota core and its picture |
-| Icarus Verilog | Compiles the controller for d_cosim |
+| Icarus Verilog | Compiles the controller for d_cosim and runs the logic testbench |
 | sky130A | Device models and sky130_fd_sc_hd cells, under `$PDK_ROOT` |
 | Python 3 with numpy, scipy and pytest | Measurements and their tests |
 
@@ -94,7 +94,7 @@ Other targets run outside CI and write their results under `build/`:
 | VINP, VINN | analog in | Input, 0.5 V to 1.3 V each around VCM |
 | VREFP, VREFN, VCM | analog in | Bench references of 1.3 V, 0.5 V and 0.9 V |
 | CLK | in | 1 MHz conversion clock |
-| RST_N | in | Active-low reset, asserted asynchronously |
+| RST_N | in | Active-low reset, asserted asynchronously and released through two flip-flops on CLK, so the first VALID comes on the 17th rising CLK edge after the release |
 | BP1_5..0, BP2_5..0, BP3_5..0 | in | Breakpoints, read at the start of each conversion |
 | TRIM5..0 | in | Comparator trim, offset binary (32 adds nothing), static |
 | CODE6..0 | out | Segment and fine word, held until the next result |
@@ -111,7 +111,7 @@ A map is legal when B1 ≥ 8, B2 − B1 ≥ 8, B3 − B2 ≥ 8 and B3 ≤ 56.
 | `layout/` | Magic Tcl script of the ota core and the script of its picture |
 | `spice/` | Driver, core and the `mysplin` top level, hand-written |
 | `rtl/` | Controller and its d_cosim wrapper |
-| `benches/` | ngspice decks, their shared fixture and the offset trim search |
+| `benches/` | ngspice decks, their shared fixture, the offset trim search and the logic testbench |
 | `mysplin/` | Python measurements |
 | `tests/` | Tests of the measurements, with planted faults in `tests/faults` |
 | `signoff/` | Sign-off configurations (`mysplin.toml` for the converter, `ota.toml` for the drawn ota), the copied limits, the crossing configuration and the pending list |
