@@ -110,9 +110,10 @@ listed in ``signoff/pending`` or awaits a part that is not built yet.
 
 The first converter was reviewed again as it landed, and the fixes were then
 checked against the plan with the figures of its CI run. Findings L1 to L5 come
-from that review, V1, V2 and V5 from the check of its fixes. The rows for L6, L7,
-V3 and V4 belong to the controller, the model and the datasheet, which are not
-built yet.
+from that review, V1, V2 and V5 from the check of its fixes. The row for L7
+belongs to the model and is not written yet. The flow's count of the flip-flops
+that RST_N reaches (L6, V4) and the datasheet's statement of the latency wait
+for the flow and the datasheet, which are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -171,6 +172,20 @@ built yet.
        other six leaves still come from their generators.
      - ``make redraw-check`` for the ota (netgen: circuits match uniquely).
        The other leaves are listed in ``signoff/pending``.
+   * - L6
+     - RST_N was released straight into the controller's asynchronous resets,
+       so a release within the recovery time before a rising CLK edge could
+       leave some phase bits in reset and others counted.
+     - Moderate
+     - Release synchronised to CLK by two flip-flops, assertion still
+       asynchronous. The first VALID comes on the 17th rising edge after the
+       release. Every converter bench releases RST_N 0.3 us before its first
+       clock edge, so each conversion keeps its time.
+     - ``logic`` bench (row ``logic_bench``): first VALID exactly on the 17th
+       edge for releases 10 ps before and after a rising edge, 250 ns after
+       it, on the falling edge and 250 ns before the next rising edge. The
+       planted fault ``logic_release_unsynchronised`` bypasses the
+       synchroniser and fails that row.
    * - V1
      - A 6-bit trim cannot span 4 sigma of today's raw offset and still leave
        1.5 mV: 4 sigma at ff_hot needs a step of 3.28 mV at x.
@@ -191,3 +206,21 @@ built yet.
      - Serious
      - Buffer input and thermometer unit sized together (L4).
      - As L4.
+   * - V3
+     - Counted from the release, the start-up bench reads 17 clocks against
+       16 with the synchroniser, and its first 18-clock burst ended before
+       VALID.
+     - Serious
+     - ``conversion_clocks`` counted from clock 0 of the conversion, the
+       rising edge before the one that opens the thermometer reset. The
+       release now comes before the burst, so its 18 clocks hold the two
+       clocks of latency and one whole conversion.
+     - ``startup`` bench, with known-answer tests of the count in
+       ``tests/test_codes.py``.
+   * - V4
+     - In zero-delay RTL every phase bit sees the same release, so releases
+       at several offsets pass with or without a synchroniser.
+     - Serious
+     - The logic bench checks the synchroniser's exact latency, and the
+       bypass is its planted fault (L6).
+     - As L6.
