@@ -34,9 +34,11 @@ module mysplin_model (
   real drv_offset = 0.0;
   real drv_noise = 0.0;
 
-  // thermometer DACs, level gain about VCM
+  // thermometer DACs, level gain about VCM and level error at the reset code
   real therm_low_gain = 1.0;
   real therm_high_gain = 1.0;
+  real therm_low_offset = 0.0;
+  real therm_high_offset = 0.0;
 
   // reference buffers, output minus input at three levels
   real refbuf_level_low = 0.6;
@@ -91,6 +93,8 @@ module mysplin_model (
     else if (name == "drv_noise") drv_noise = value;
     else if (name == "therm_low_gain") therm_low_gain = value;
     else if (name == "therm_high_gain") therm_high_gain = value;
+    else if (name == "therm_low_offset") therm_low_offset = value;
+    else if (name == "therm_high_offset") therm_high_offset = value;
     else if (name == "refbuf_level_low") refbuf_level_low = value;
     else if (name == "refbuf_level_mid") refbuf_level_mid = value;
     else if (name == "refbuf_level_high") refbuf_level_high = value;
@@ -152,18 +156,24 @@ module mysplin_model (
   end
 
   // thermometer tops hold the unit count at their release
+  integer low_units = 32;
+  integer high_units = 32;
   integer low_reset_units = 32;
   integer high_reset_units = 32;
 
-  always @(therm_reset or therm_low or therm_high)
+  always @(therm_low) low_units = units_on(therm_low);
+  always @(therm_high) high_units = units_on(therm_high);
+
+  always @(therm_reset or low_units or high_units)
     if (therm_reset) begin
-      low_reset_units = units_on(therm_low);
-      high_reset_units = units_on(therm_high);
+      low_reset_units = low_units;
+      high_reset_units = high_units;
     end
 
-  function automatic real therm_level(input logic [63:0] units, input integer reset_units, input real gain);
+  function automatic real therm_level(input integer units, input integer reset_units, input real gain,
+                                      input real offset);
     if (therm_reset) therm_level = vcm;
-    else therm_level = vcm + gain * (units_on(units) - reset_units) * (vrefp - vrefn) / 64;
+    else therm_level = vcm + offset + gain * (units - reset_units) * (vrefp - vrefn) / 64;
   endfunction
 
   function automatic real refbuf_low(input real level);
@@ -194,8 +204,8 @@ module mysplin_model (
   function automatic logic decide();
     real rail_low, rail_high, bottom, top_p, top_n, common, offset;
 
-    rail_low = end_low ? vrefn : refbuf_low(therm_level(therm_low, low_reset_units, therm_low_gain));
-    rail_high = end_high ? vrefp : refbuf_high(therm_level(therm_high, high_reset_units, therm_high_gain));
+    rail_low = end_low ? vrefn : refbuf_low(therm_level(low_units, low_reset_units, therm_low_gain, therm_low_offset));
+    rail_high = end_high ? vrefp : refbuf_high(therm_level(high_units, high_reset_units, therm_high_gain, therm_high_offset));
 
     top_p = vcm;
     top_n = vcm;
