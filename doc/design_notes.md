@@ -14,7 +14,13 @@ The flow bench (`benches/flow.py`) takes `mysplin_ctrl` through the stock sky130
 
 **Hold repair filled the block with delay cells.** Symptom: 178 delay gates and 171 delay buffers in a block of 800 cells. Cause: a clock uncertainty of 1 ns, which applies to hold as well as setup. Fix: 0.25 ns.
 
-**The first VALID moved by two clocks.** The reset release now passes two flip-flops on CLK, so every conversion after a release starts two clocks later (the 17th rising edge after the release brings VALID). The converter benches were brought back in line with it.
+**The first VALID moved by two clocks.** The reset release now passes two flip-flops on CLK, so every conversion after a release starts two clocks later (the 17th rising edge after the release brings VALID). Every converter bench now releases RST_N 0.3 us before the first rising edge of its clock run, so the two flip-flops take the first two edges and every conversion keeps its old time (sampling instants at 6.5, 22.5 and 38.5 us). One run of each converter bench at tt on the new fixture gave code error 0, 15 clocks, no ripple code shift and 207.8 uW.
+
+**Start-up count read 17.** Cause: counted from the release, the count gains the two synchroniser clocks. Fix: the count starts at clock 0, the rising edge before the one that opens the thermometer reset.
+
+**Fixture comment was wrong.** It said the release came 0.3 us before the second rising edge, but it sat 0.8 us before the third. Fix: the release moved ahead of the first edge and the comment was rewritten.
+
+**`$isunknown` read true on known values.** Cause: in Icarus 13.0, `$isunknown` of a concatenation returns 1 even when every bit is known. Fix: the logic bench tests whether the XOR reduction of the outputs is x.
 
 ## Leaf cells
 
