@@ -83,8 +83,10 @@ Other targets run outside CI and write their results under `build/`:
 | Magic and netgen | Draw and extract the ota core, and compare netlists |
 | KLayout | DRC of the ota core and its picture |
 | Icarus Verilog | Compiles the controller for d_cosim and runs the logic testbench |
+| OpenROAD flow scripts, Yosys and OpenSTA | Take the controller through the stock sky130hd flow (`$FLOW_HOME`) and time and power its routed netlist |
 | sky130A | Device models and sky130_fd_sc_hd cells, under `$PDK_ROOT` |
 | Python 3 with numpy, scipy and pytest | Measurements and their tests |
+| matplotlib | The datasheet's plots (`python3 -m mysplin.plots RUN_FOLDER doc`) |
 
 ## Ports
 
@@ -110,9 +112,9 @@ A map is legal when B1 ≥ 8, B2 − B1 ≥ 8, B3 − B2 ≥ 8 and B3 ≤ 56.
 | `xschem/` | Leaf schematics and symbols. The ota is drawn by hand, the other leaves come from the scripts beside them |
 | `layout/` | Magic Tcl script of the ota core and the script of its picture |
 | `spice/` | Driver, core and the `mysplin` top level, hand-written |
-| `rtl/` | Controller and its d_cosim wrapper |
-| `benches/` | ngspice decks, their shared fixture, the offset trim search and the logic testbench |
+| `rtl/` | Controller, its d_cosim wrapper, and the real-number model with its converter view |
+| `benches/` | ngspice decks, their shared fixture, the offset trim search, the logic testbench and the flow bench with its configuration in `benches/flow/` |
 | `mysplin/` | Python measurements |
 | `tests/` | Tests of the measurements, with planted faults in `tests/faults` |
 | `signoff/` | Sign-off configurations (`mysplin.toml` for the converter, `ota.toml` for the drawn ota), the copied limits, the crossing configuration and the pending list |
-| `doc/` | Design review table, design notes and the layout picture |
+| `doc/` | Datasheet and its plots, design review table, design notes and the layout picture |
