@@ -33,14 +33,19 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 schematics:
 	@for script in xschem/generate_*.py; do echo "python3 $$script"; python3 $$script || exit 1; done
 
-# Compare the hand-drawn ota with the netlist of its former generator
+# Compare each drawn leaf with the netlist of its former generated schematic
+REDRAWN := ota gainnet
 .PHONY: redraw-check
-redraw-check: $(BUILD)/xschem/ota.spice
-	@mkdir -p $(BUILD)/redraw
-	netgen -batch lvs "tests/cases/ota_generated.spice ota" "$(BUILD)/xschem/ota.spice ota" \
-	  $(PDK_ROOT)/$(PDK)/libs.tech/netgen/$(PDK)_setup.tcl $(BUILD)/redraw/ota.out > $(BUILD)/redraw/ota.log 2>&1
-	@grep -q "Circuits match uniquely" $(BUILD)/redraw/ota.out || { echo "ota: netlists differ"; tail -20 $(BUILD)/redraw/ota.out; exit 1; }
-	@echo "ota: the drawn schematic matches the generated netlist"
+redraw-check: $(REDRAWN:%=$(BUILD)/xschem/%.spice)
+	@mkdir -p $(BUILD)/redraw; status=0; for cell in $(REDRAWN); do rm -f $(BUILD)/redraw/$$cell.out; \
+	  netgen -batch lvs "tests/cases/$${cell}_generated.spice $$cell" "$(BUILD)/xschem/$$cell.spice $$cell" \
+	    $(PDK_ROOT)/$(PDK)/libs.tech/netgen/$(PDK)_setup.tcl $(BUILD)/redraw/$$cell.out > $(BUILD)/redraw/$$cell.log 2>&1; \
+	  if grep -q "Circuits match uniquely" $(BUILD)/redraw/$$cell.out; then \
+	    echo "$$cell: the drawn schematic matches the generated netlist"; \
+	  else \
+	    echo "$$cell: netlists differ"; tail -20 $(BUILD)/redraw/$$cell.out $(BUILD)/redraw/$$cell.log; status=1; \
+	  fi; \
+	done; exit $$status
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI
 JOBS ?= 8
