@@ -34,7 +34,7 @@ schematics:
 	@for script in xschem/generate_*.py; do echo "python3 $$script"; python3 $$script || exit 1; done
 
 # Compare each drawn leaf with the netlist of its former generated schematic
-REDRAWN := ota gainnet bias refbuf thermdac
+REDRAWN := ota gainnet bias refbuf thermdac finedac
 .PHONY: redraw-check
 redraw-check: $(REDRAWN:%=$(BUILD)/xschem/%.spice)
 	@mkdir -p $(BUILD)/redraw; status=0; for cell in $(REDRAWN); do rm -f $(BUILD)/redraw/$$cell.out; \
