@@ -34,7 +34,7 @@ schematics:
 	@for script in xschem/generate_*.py; do echo "python3 $$script"; python3 $$script || exit 1; done
 
 # Compare each drawn leaf with the netlist of its former generated schematic
-REDRAWN := ota gainnet bias refbuf thermdac finedac
+REDRAWN := ota gainnet bias refbuf thermdac finedac comparator
 .PHONY: redraw-check
 redraw-check: $(REDRAWN:%=$(BUILD)/xschem/%.spice)
 	@mkdir -p $(BUILD)/redraw; status=0; for cell in $(REDRAWN); do rm -f $(BUILD)/redraw/$$cell.out; \
@@ -43,7 +43,7 @@ redraw-check: $(REDRAWN:%=$(BUILD)/xschem/%.spice)
 	  if grep -q "Circuits match uniquely" $(BUILD)/redraw/$$cell.out; then \
 	    echo "$$cell: the drawn schematic matches the generated netlist"; \
 	  else \
-	    echo "$$cell: netlists differ"; tail -20 $(BUILD)/redraw/$$cell.out $(BUILD)/redraw/$$cell.log; status=1; \
+	    echo "$$cell: netlists differ"; tail -n 20 $(BUILD)/redraw/$$cell.out $(BUILD)/redraw/$$cell.log; status=1; \
 	  fi; \
 	done; exit $$status
 
