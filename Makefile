@@ -28,13 +28,8 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	  -o $(abspath $(@D)) -N $(notdir $@) $< > $(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; cat $(@D)/$*.log; exit 1; }
 
-# Regenerate the leaf schematics and symbols from their scripts
-.PHONY: schematics
-schematics:
-	@for script in xschem/generate_*.py; do echo "python3 $$script"; python3 $$script || exit 1; done
-
 # Compare each drawn leaf with the netlist of its former generated schematic
-REDRAWN := ota gainnet bias refbuf thermdac finedac comparator
+REDRAWN := ota bias gainnet refbuf thermdac finedac comparator
 .PHONY: redraw-check
 redraw-check: $(REDRAWN:%=$(BUILD)/xschem/%.spice)
 	@mkdir -p $(BUILD)/redraw; status=0; for cell in $(REDRAWN); do rm -f $(BUILD)/redraw/$$cell.out; \

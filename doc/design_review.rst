@@ -167,10 +167,10 @@ built yet.
        devices with no wire, so no topology could be read from it.
      - Serious
      - Each schematic drawn by hand in signal-flow order with wires, and its
-       netlist shown equal to the old one by netgen. The ota is drawn; the
-       other six leaves still come from their generators.
-     - ``make redraw-check`` for the ota (netgen: circuits match uniquely).
-       The other leaves are listed in ``signoff/pending``.
+       netlist shown equal to the old one by netgen. All seven leaves are
+       drawn and the generators are removed.
+     - ``make redraw-check`` for every leaf (netgen: circuits match uniquely
+       against ``tests/cases/<cell>_generated.spice``).
    * - V1
      - A 6-bit trim cannot span 4 sigma of today's raw offset and still leave
        1.5 mV: 4 sigma at ff_hot needs a step of 3.28 mV at x.

@@ -70,7 +70,7 @@ Other targets run outside CI and write their results under `build/`:
 |---|---|
 | `make layout` | Draws the ota core from `layout/ota.tcl` into `build/layout/ota.gds` (part of `make all`) |
 | `make layout-png` | Renews `doc/ota_layout.png` from that layout |
-| `make redraw-check` | Compares the hand-drawn ota schematic with the netlist of its former generator in netgen |
+| `make redraw-check` | Compares each hand-drawn leaf schematic in netgen with the netlist of the generated schematic it replaced (`tests/cases/<cell>_generated.spice`) |
 | `make crossings` | Runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (`signoff/crossings/mysplin.toml`) |
 
 ## Tools
@@ -107,7 +107,7 @@ A map is legal when B1 ≥ 8, B2 − B1 ≥ 8, B3 − B2 ≥ 8 and B3 ≤ 56.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf schematics and symbols. The ota is drawn by hand, the other leaves come from the scripts beside them |
+| `xschem/` | Leaf schematics and symbols, every one drawn by hand |
 | `layout/` | Magic Tcl script of the ota core and the script of its picture |
 | `spice/` | Driver, core and the `mysplin` top level, hand-written |
 | `rtl/` | Controller and its d_cosim wrapper |

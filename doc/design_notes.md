@@ -34,6 +34,23 @@ Each entry is a failure met while the converter was designed, with its symptom, 
 
 **Ota schematic unreadable.** Symptom: the generated `ota.sch` placed every device on a grid with a label on each pin and no wire, so the topology could not be followed on the sheet. Cause: the sheet was written by a program. Fix: the sheet is drawn by hand in signal-flow order (bias, second stage, first stage, common-mode feedback, sense strings), with wires on every signal path and labels only for supplies and bias. `make redraw-check` compares its netlist with the generator's last netlist (`tests/cases/ota_generated.spice`), and netgen reports that the circuits match uniquely. The generator was removed.
 
+**Other leaf schematics unreadable.** Symptom: bias, gainnet, refbuf, thermdac, finedac and comparator had the same grid of labelled pins as the ota. Fix: each sheet is drawn by hand like the ota, with arrays as vector instances (`C[0:63]`, `CP4[0:15]`, `MT[0:15]` and so on). Before each sheet was replaced, its generated netlist was kept in `tests/cases/<cell>_generated.spice`, and `make redraw-check` now compares every leaf with its reference in netgen. Every leaf reports that the circuits match uniquely. The generators were removed.
+
+**Comparator tail split into eight nets.** Symptom: netgen counted 122 devices against 89 after parallel merging, with eight tail nets. Cause: an unnamed net that reaches only vector pins becomes a bus as wide as the first vector on it, so the 16 tail units of `MT[0:15]` were shared out over the eight sources of `M1[0:7]`. Fix: the nets TAIL, TK4 and TK5 carry labels, so they stay single nets.
+
+**Thermometer unit controls as one port.** Symptom: xschem exited with status 10 while it wrote the thermdac netlist. Cause: one input pin labelled `UB0,...,UB63` does not match the 64 separate pins of `thermdac.sym`. Fix: one input pin per unit control, and the same list as a bus label on the switch gates.
+
+The device order decides each device's mismatch draw, so the new netlists keep the order of the generated ones. Bias, gainnet, refbuf, finedac and comparator keep it exactly, and runs of two samples (`signoff sim` at tt with `--samples 2`, the smallest count it accepts, on the schematics with the extracted ota) give the same figures as before to every printed digit for `refbuf_offset`, `offset` and `ota_psrr`. The thermometer DAC cannot keep it, because its units are now three vector instances (all capacitors, then all P switches, then all N switches) where the generator interleaved them per unit. Its nominal figures are unchanged, and its mismatch figures move as follows (`thermdac_levels`, tt, schematic):
+
+| Sample | Level error at code 8 | Level error at code 56 | Top parasitic |
+|---|---|---|---|
+| 1, before | 0.04856 unit | -0.04320 unit | 0.1912 % |
+| 1, after | 0.04537 unit | -0.04496 unit | 0.1882 % |
+| 2, before | 0.04762 unit | -0.04320 unit | 0.1892 % |
+| 2, after | 0.04607 unit | -0.04648 unit | 0.1928 % |
+
+No row of the sign-off draws samples of the thermometer DAC, so no row figure changes.
+
 ## Reference buffer mismatch and the thermometer unit
 
 The budget is sigma(L - H) of at most 0.8 mV with a thermometer top parasitic of at most 0.25 % of the array, buffer input included. Each attempt was judged by `refbuf_offset` (20 fixed-seed samples at 0.6, 0.9 and 1.2 V) and `thermdac_levels`, both on the schematic with `signoff sim`.
