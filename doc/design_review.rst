@@ -168,10 +168,10 @@ for the flow and the datasheet, which are listed in ``signoff/pending``.
        devices with no wire, so no topology could be read from it.
      - Serious
      - Each schematic drawn by hand in signal-flow order with wires, and its
-       netlist shown equal to the old one by netgen. The ota is drawn; the
-       other six leaves still come from their generators.
-     - ``make redraw-check`` for the ota (netgen: circuits match uniquely).
-       The other leaves are listed in ``signoff/pending``.
+       netlist shown equal to the old one by netgen. All seven leaves are
+       drawn and the generators are removed.
+     - ``make redraw-check`` for every leaf (netgen: circuits match uniquely
+       against ``tests/cases/<cell>_generated.spice``).
    * - L6
      - RST_N was released straight into the controller's asynchronous resets,
        so a release within the recovery time before a rising CLK edge could
