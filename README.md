@@ -73,6 +73,45 @@ Other targets run outside CI and write their results under `build/`:
 | `make redraw-check` | Compares the hand-drawn ota schematic with the netlist of its former generator in netgen |
 | `make crossings` | Runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (`signoff/crossings/mysplin.toml`) |
 
+## Real-number model
+
+`rtl/mysplin_model.sv` replaces the analog core behind the switch controls of `mysplin_ctrl`, and `rtl/mysplin_rnm.sv` joins the two behind the converter's own pins, with VINP and VINN as real ports in volts. The model samples x = VINP - VINN as the array tops open, computes both tops from charge on every falling CLK edge, and sets CMP high when TOPN - TOPP reaches the comparator's offset. Compile it with the controller and your bench:
+
+```
+iverilog -g2012 -o build/rnm.vvp rtl/mysplin_rnm.sv rtl/mysplin_model.sv rtl/mysplin_ctrl.sv BENCH.sv
+vvp -n build/rnm.vvp +model_params=FILE +model_seed=1
+```
+
+Without `+model_params` the model is ideal and gives the transfer function exactly, with no noise. A parameter file holds one name and value a line in volts, and `#` starts a comment. An unknown name, a line that is not a name and a value, or a file that cannot be opened stops the simulation. Noise is drawn from `+model_seed` (1 by default), so a run repeats.
+
+| Parameter | Ideal | Meaning |
+|---|---|---|
+| vrefp, vrefn, vcm | 1.3, 0.5, 0.9 | Bench references |
+| drv_gain, drv_offset | 1, 0 | Driver: VON - VOP = drv_gain x + drv_offset |
+| drv_noise | 0 | Driver noise at x, rms, drawn once a sample |
+| therm_low_gain, therm_high_gain | 1 | Level gain of DAC L and DAC H about VCM (top parasitic) |
+| therm_low_offset, therm_high_offset | 0 | Level error of each DAC at its reset code |
+| refbuf_level_low, _mid, _high | 0.6, 0.9, 1.2 | Buffer input levels of the offsets below |
+| refbuf_l_offset_low, _mid, _high | 0 | Buffer L output minus input at those levels, a parabola between them |
+| refbuf_h_offset_low, _mid, _high | 0 | The same for buffer H |
+| fine_share_4 to fine_share_0, fine_share_term | 1/2 to 1/32, 1/32 | Step of TOPP - TOPN over the step of a P bit's bottom plate |
+| neg_share | 1/2 | Step of TOPN - TOPP over the step of the N array's sampled bottom plate |
+| cmp_cm_low, _mid, _high | 0.7, 0.9, 1.1 | Comparator common modes of the offsets below |
+| cmp_offset_low, _mid, _high | 0 | TOPN - TOPP at which the comparator trips, trim code 32 |
+| cmp_trim_step | 0 | Change of that offset per trim code |
+| cmp_noise | 0 | Comparator noise at its input, rms, drawn at every strobe |
+
+The `model` bench (`benches/model.py`) measures every parameter at its corner from block runs in its own folder, then runs the model in Icarus with `benches/model_bench.sv` and converts three of the same inputs on transistors:
+
+| Block run | Deck | Method |
+|---|---|---|
+| Driver | `benches/model_driver.sp` | DC sweep of x from -0.7 V to 0.7 V with the fine arrays in track as load, a line fit. `.noise` of VON - VOP integrated from 1 Hz to 1 GHz |
+| Thermometer DACs and buffers | `benches/model_refs.sp` | Transient of both DACs with their buffers at codes 32, 8 and 56. Gain from codes 8 and 56, buffer offset as bus minus top at each code |
+| Fine arrays | `benches/model_fine.sp` | Transient with the comparator's inputs and the wire loads on the tops: each bit in turn and the N array's input stepped by 0.1 V near VCM, and the low rail under the terminating unit alone |
+| Comparator | `benches/model_comparator.sp` | DC sweeps of the input with the latch in reset, preamp outputs equal at the trip point: at common modes 0.7 V, 0.9 V and 1.1 V, and at trim codes 16 and 48. `.noise` of the preamp output over its gain |
+
+The noise figures are estimates from `.noise`, printed at x as `noise_driver_x_mv`, `noise_comparator_x_mv` and their root sum of squares `noise_x_mv`. The records are a ramp in linear mode from -0.81 V to 0.81 V in steps of 0.125 mV (about 100 hits a code), and a coherent sine of 2048 samples and 67 cycles that fills segment 1 of map 24/32/40 to within a quarter of its LSB. DNL and INL are in LSB of each code's segment, and INL is taken against the transfer function itself, with no gain or offset removed, because the breakpoints are absolute levels. The transistor conversions use map 8/28/56 with x = -703.1 mV (segment 0), -596.9 mV (3.1 mV above the join at B1) and 696.9 mV (segment 3), and `code_diff` is the model's code minus the transistor code for each. The bench prints its CPU time as `cpu_s`.
+
 ## Tools
 
 | Tool | Use |
@@ -110,7 +149,7 @@ A map is legal when B1 ≥ 8, B2 − B1 ≥ 8, B3 − B2 ≥ 8 and B3 ≤ 56.
 | `xschem/` | Leaf schematics and symbols. The ota is drawn by hand, the other leaves come from the scripts beside them |
 | `layout/` | Magic Tcl script of the ota core and the script of its picture |
 | `spice/` | Driver, core and the `mysplin` top level, hand-written |
-| `rtl/` | Controller and its d_cosim wrapper |
+| `rtl/` | Controller, its d_cosim wrapper and the real-number model |
 | `benches/` | ngspice decks, their shared fixture and the offset trim search |
 | `mysplin/` | Python measurements |
 | `tests/` | Tests of the measurements, with planted faults in `tests/faults` |

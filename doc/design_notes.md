@@ -175,6 +175,18 @@ In the final ff_hot run (`signoff sim signoff/mysplin.toml offset --corner ff_ho
 
 The run took 11 minutes of wall time on 3 cores. At ff_rc_high the ota's settling (653 ns) and at ss_rc_low the buffer's phase margin (63 degrees) have the least room. Every row also stands in `signoff/crossings/mysplin.toml`, which `make crossings` judges.
 
+## Real-number model
+
+**Fine shares far below one half.** Symptom: the first fine-array block run gave bit 4 a share of 0.39 of its top and all shares a sum of 0.78, with the terminating unit 1.6 times bit 0. Cause: the comparator's input pair loads each top by about a quarter of the array, and its gate-source capacitance through the common tail couples the two tops, so a step on the P array moved TOPN by about a fifth as much. The 0.4 V steps of that run also steered the pair fully, which changed its capacitance between bits. Fix: the run measures the difference TOPP - TOPN, since only that reaches the comparator, with bottom steps of 0.1 V and the tops reset near VCM before the terminating unit's step. The shares then sum to 0.60 at tt (bit 4 at 0.299), and the trim step that the comparator run gives at its input (0.279 mV) becomes 0.93 mV at x, as the offset bench finds.
+
+**Noise analysis not run.** Symptom: ngspice printed "no data saved for Noise analysis". Cause: a `save` line ahead of `noise` restricted the saved vectors to node voltages. Fix: the noise decks have no `save` line.
+
+**No plot named noise2.** Symptom: the comparator's noise totals were missing after five DC sweeps. Cause: ngspice numbers plots of every kind with one counter, so the integrated noise was `noise6` there. Fix: the totals are printed from the current plot, which is the integrated one after `noise`.
+
+**Parameter names unreadable in Icarus.** Symptom: `VVP ERROR: %cmp/u operand width mismatch` for each parameter line. Cause: Icarus 13 compiles a `case` on a `string` but cannot run it. Fix: an `if` chain of string comparisons.
+
+**Slow ramp.** Symptom: the 12961-conversion ramp took 28 s in Icarus. Cause: every decision counted the 64 units of both thermometer words. Fix: the counts are kept in blocks that run only when a word changes, and the ramp takes 6.5 s.
+
 ## CPU time of the benches
 
 Each figure is the time of one single-threaded ngspice run, as printed in its log by ngspice ("Total elapsed time") or, for the offset search, by the script for each sample. They come from the whole `signoff run` of CI in a fresh clone on this 8-core machine (2026-12-23), with every bench at reltol 1e-4 and a 20 ns time-step cap, the ota extracted and every other block from its schematic. Eight runs shared the eight cores, so a figure is close to the CPU time of its run.
