@@ -228,9 +228,8 @@ def transistor_run(runner, header):
     runner.spice("model_convert", standard=standard, inputs=params, maps=maps, mysplin=mysplin_text(),
                  stop=CONVERT_STOP)
     results = codes.conversions(codes.read_wave(runner.work / "converter_wave.txt"), float(os.environ["SIGNOFF_VDD"]))
-    if len(results) < len(CONVERT_INPUTS):
-        raise SystemExit(f"model: {len(results)} transistor conversions of {len(CONVERT_INPUTS)}")
-    return [code for _, _, code in results[:len(CONVERT_INPUTS)]]
+
+    return model.pair_conversions(results, CONVERT_INPUTS, CONVERT_MAP)
 
 
 def main():

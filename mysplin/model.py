@@ -232,3 +232,14 @@ def read_codes(text):
     if not results:
         raise ValueError("no codes")
     return results
+
+
+def pair_conversions(results, inputs, breakpoints, tolerance=1e-3):
+    """Code of the conversion that sampled each input, from (x, map, code) of a transistor run"""
+    found = []
+    for x in inputs:
+        matches = [code for sampled, used, code in results if abs(sampled - x) < tolerance and tuple(used) == tuple(breakpoints)]
+        if not matches:
+            raise ValueError(f"no conversion of x = {x * 1e3:+.1f} mV in map {'/'.join(map(str, breakpoints))}")
+        found.append(matches[0])
+    return found

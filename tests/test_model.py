@@ -245,3 +245,17 @@ def test_parameters_written_one_a_line(tmp_path):
     model.write_parameters(path, {"drv_gain": 0.99866, "cmp_trim_step": -2.79e-4}, "block runs at tt")
     assert path.read_text() == "# block runs at tt\ndrv_gain 0.99866\ncmp_trim_step -0.000279\n"
     assert not math.isnan(float(path.read_text().split()[-1]))
+
+
+def test_conversions_paired_by_input_in_any_order():
+    results = [(0.6969, (8, 28, 56), 111), (-0.7031, (8, 28, 56), 15), (-0.5969, (8, 28, 56), 32)]
+    assert model.pair_conversions(results, (-0.7031, -0.5969, 0.6969), (8, 28, 56)) == [15, 32, 111]
+    assert model.pair_conversions(results[::-1], (0.6969, -0.7031), (8, 28, 56)) == [111, 15]
+
+
+def test_conversion_missing_or_in_another_map_fails():
+    results = [(-0.7031, (8, 28, 56), 15), (0.6969, (16, 32, 48), 111)]
+    with pytest.raises(ValueError, match="696.9"):
+        model.pair_conversions(results, (-0.7031, 0.6969), (8, 28, 56))
+    with pytest.raises(ValueError, match="596.9"):
+        model.pair_conversions(results, (-0.5969,), (8, 28, 56))

@@ -15,7 +15,7 @@ controller --> sky130_fd_sc_hd drivers --> every switch <-----------------------
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of CI (`make check` in a fresh clone of the committed design, 2026-12-23). Worst means the worst value over the corners tt, ss_cold and ff_hot, and over 20 fixed-seed mismatch samples where a row has them. The View column says which netlist of the ota the run used. The ota is drawn (`layout/ota.tcl`, 93.72 um by 110.56 um, 10394 um^2) and every bench that holds it simulates its extracted layout with wire capacitance. Every other block is simulated from its schematic netlist with estimated loads on the wires between blocks. Note that signoff prints "met on the schematic" for these rows too, because the other blocks are schematics. The real-number model does not exist yet.
+Every figure below comes from the whole `signoff run` of CI (`make check` in a fresh clone of the committed design, 2026-12-23). Worst means the worst value over the corners tt, ss_cold and ff_hot, and over 20 fixed-seed mismatch samples where a row has them. The View column says which netlist of the ota the run used. The ota is drawn (`layout/ota.tcl`, 93.72 um by 110.56 um, 10394 um^2) and every bench that holds it simulates its extracted layout with wire capacitance. Every other block is simulated from its schematic netlist with estimated loads on the wires between blocks. Note that signoff prints "met on the schematic" for these rows too, because the other blocks are schematics. The model rows come from one `signoff sim signoff/mysplin.toml model --corner C -j 1` run at each corner, outside CI, and the model's parameters from block runs of the same netlists.
 
 | Figure | Worst | Limit | Bench | Corners | View |
 |---|---|---|---|---|---|
@@ -45,6 +45,11 @@ Every figure below comes from the whole `signoff run` of CI (`make check` in a f
 | Buffer L minus H offset, sigma at 0.6 V, 0.9 V and 1.2 V | 0.69 mV | 0.8 mV | refbuf_offset | all, 20 samples | schematic |
 | Thermometer DAC top-plate parasitic share | 0.213 % | 0.25 % | thermdac_levels | all | schematic |
 | Thermometer DAC level error at codes 8, 32 and 56 | 0.052 unit | 0.1 unit | thermdac_levels | all | schematic |
+| Model DNL, linear-mode ramp of about 100 hits a code | -0.08 to 0.08 LSB | ±0.5 LSB | model | all | model |
+| Model INL against the transfer function, same ramp | -0.145 LSB | ±0.75 LSB | model | all | model |
+| Model SNDR, sine filling segment 1 of map 24/32/40 (stretch) | 31.67 dB | 29 dB | model | all | model |
+| Model code minus transistor code, three inputs of map 8/28/56 | 0 | ±1 code | model | all | model, extracted ota |
+| Noise at x, estimate from `.noise` of the driver and the preamp (printed) | 0.46 to 0.58 mV rms | none | model | all | extracted ota, schematic preamp |
 
 The controller's share of the power is an estimate of 10 uA at 1.8 V, because the co-simulated controller draws no current. The ota's open-loop gain is 75.8 dB alone, and 67.1 dB at ff_hot with the gain network as its load (extracted, a run recorded in `doc/design_notes.md`). The loop and settling rows include that load. The rows that are still open stand in `signoff/pending` with their reasons.
 
