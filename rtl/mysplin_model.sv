@@ -2,10 +2,11 @@
 
 `timescale 1ns / 1ps
 
-// Every voltage is in volts. The arrays are modelled by charge: each share is a
-// unit's capacitance over the whole top node (array and parasitic), so a top
-// moves by share times the step of its bottom plate. The comparator trips when
-// TOPN - TOPP reaches its own offset, taken at its input.
+// The arrays are modelled by charge. A share is the step of the top difference
+// over the step of one bottom plate, so it holds the parasitics and the coupling
+// of the two tops through the comparator's input pair, and the two tops computed
+// here are right in their difference only. The comparator trips when TOPN - TOPP
+// reaches its own offset, taken at its input.
 module mysplin_model (
     input  logic        clk,
     input  real         vinp,
