@@ -71,8 +71,9 @@ listed in ``signoff/pending`` or awaits a part that is not built yet.
      - Serious
      - Budget of 0.8 mV for sigma(L - H), and L - H as a model parameter.
      - ``refbuf_offset`` bench with 20 samples at each corner (open: sigma
-       is 2.1 mV at tt), and the third ``record`` input. The model is not
-       built yet.
+       is 2.1 mV at tt), and the third ``record`` input. The model takes
+       each buffer's offset at 0.6 V, 0.9 V and 1.2 V from the ``model``
+       bench's block run, which has no mismatch, so L - H is zero there.
    * - R9
      - A thermometer top-plate parasitic of 1 % moves an input near X(8) by
        one finest LSB.
@@ -98,8 +99,9 @@ listed in ``signoff/pending`` or awaits a part that is not built yet.
        pass every row.
      - Serious
      - Fixed-seed mismatch of both buffers at three levels and every corner.
-     - Own rows ``refbuf_mismatch_low``, ``_mid`` and ``_high`` (open); the
-       model's use of the offsets is not built yet.
+     - Own rows ``refbuf_mismatch_low``, ``_mid`` and ``_high`` (open). The
+       model reads each buffer's offset at three levels as its own
+       parameters.
    * - C3
      - Ripple edges only 20 ns to 100 ns before a strobe miss the window in
        which the first fine trial can go wrong.
@@ -110,9 +112,9 @@ listed in ``signoff/pending`` or awaits a part that is not built yet.
 
 The first converter was reviewed again as it landed, and the fixes were then
 checked against the plan with the figures of its CI run. Findings L1 to L5 come
-from that review, V1, V2 and V5 from the check of its fixes. The rows for L6, L7,
-V3 and V4 belong to the controller, the model and the datasheet, which are not
-built yet.
+from that review, V1, V2 and V5 from the check of its fixes. The rows for L6, V3
+and V4 belong to the controller's benches and the datasheet, which are not built
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -191,3 +193,12 @@ built yet.
      - Serious
      - Buffer input and thermometer unit sized together (L4).
      - As L4.
+   * - L7
+     - No bench estimates noise, although the driver and the comparator's
+       resistor-loaded preamp count at x against a finest LSB of 6.25 mV.
+     - Moderate
+     - Noise at x from ``.noise`` of the driver and the preamp at each corner,
+       said to be an estimate, and used by the model.
+     - ``model`` bench: printed as ``noise_driver_x_mv``,
+       ``noise_comparator_x_mv`` and ``noise_x_mv`` (0.46 mV to 0.58 mV rms
+       over the corners), drawn in the model's ramp and sine.
