@@ -187,7 +187,7 @@ The run took 11 minutes of wall time on 3 cores. At ff_rc_high the ota's settlin
 
 **Slow ramp.** Symptom: the 12961-conversion ramp took 28 s in Icarus. Cause: every decision counted the 64 units of both thermometer words. Fix: the counts are kept in blocks that run only when a word changes, and the ramp takes 6.5 s.
 
-The model bench took 502 s of CPU time at tt, 488 s at ss_cold and 464 s at ff_hot (`signoff sim`, one corner a run, two runs side by side). The three transistor conversions took 462 s, 450 s and 422 s of it, the five block runs 31 s to 33 s and the three Icarus runs about 8 s. The planted fault `tests/faults/thermdac_top_load_unit.patch` (7 pF in place of 7 fF on the top of DAC L in `spice/core.sp`) gave `code_diff` of -7, -7 and -8 at x = 696.9 mV and +1 at the join, at tt, ss_cold and ff_hot. signoff ran the bench at all three corners for it (416 s, 434 s and 404 s of CPU time, 824 s of wall time with `-j 2`), and then the same row again on a clean copy, so the fault costs about as much as the bench itself twice.
+The model bench took 502 s of CPU time at tt, 488 s at ss_cold and 464 s at ff_hot (`signoff sim`, one corner a run, two runs side by side). The three transistor conversions took 462 s, 450 s and 422 s of it, the five block runs 31 s to 33 s and the three Icarus runs about 8 s. The planted fault `tests/faults/thermdac_top_load_unit.patch` (7 pF in place of 7 fF on the top of DAC L in `spice/core.sp`) gave `code_diff` of -7, -7 and -8 at x = 696.9 mV and +1 at the join, at tt, ss_cold and ff_hot. signoff ran the bench at all three corners for it (416 s, 434 s and 404 s of CPU time, 824 s of wall time with `-j 2`), so the fault costs as much as the bench itself. Run alone as `signoff run --only faults`, the check then started every specification row on a clean copy (`--only =spec` with an empty item list), which is the whole specification run, and that part was stopped after its first benches.
 
 ## CPU time of the benches
 
