@@ -101,7 +101,7 @@ def check_cells(netlist):
 
 # block runs
 
-def driver_run(runner, vcm):
+def driver_run(runner):
     text = runner.spice("model_driver")
     xs, drive = model.read_sweep(runner.work / "driver_dc.txt")
     parameters = model.driver(xs, drive)
@@ -246,7 +246,7 @@ def main():
 
     # block runs
     parameters = {"vrefp": vrefp, "vrefn": vrefn, "vcm": vcm}
-    parameters.update(driver_run(runner, vcm))
+    parameters.update(driver_run(runner))
     parameters.update(reference_run(runner, vrefp, vrefn, vcm))
     parameters.update(fine_run(runner))
     parameters.update(comparator_run(runner))
