@@ -71,8 +71,9 @@ listed in ``signoff/pending`` or awaits a part that is not built yet.
      - Serious
      - Budget of 0.8 mV for sigma(L - H), and L - H as a model parameter.
      - ``refbuf_offset`` bench with 20 samples at each corner (open: sigma
-       is 2.1 mV at tt), and the third ``record`` input. The model is not
-       built yet.
+       is 2.1 mV at tt), and the third ``record`` input. The model takes
+       each buffer's offset at 0.6 V, 0.9 V and 1.2 V from the ``model``
+       bench's block run, which has no mismatch, so L - H is zero there.
    * - R9
      - A thermometer top-plate parasitic of 1 % moves an input near X(8) by
        one finest LSB.
@@ -98,8 +99,9 @@ listed in ``signoff/pending`` or awaits a part that is not built yet.
        pass every row.
      - Serious
      - Fixed-seed mismatch of both buffers at three levels and every corner.
-     - Own rows ``refbuf_mismatch_low``, ``_mid`` and ``_high`` (open); the
-       model's use of the offsets is not built yet.
+     - Own rows ``refbuf_mismatch_low``, ``_mid`` and ``_high`` (open). The
+       model reads each buffer's offset at three levels as its own
+       parameters.
    * - C3
      - Ripple edges only 20 ns to 100 ns before a strobe miss the window in
        which the first fine trial can go wrong.
@@ -110,10 +112,8 @@ listed in ``signoff/pending`` or awaits a part that is not built yet.
 
 The first converter was reviewed again as it landed, and the fixes were then
 checked against the plan with the figures of its CI run. Findings L1 to L5 come
-from that review, V1, V2 and V5 from the check of its fixes. The row for L7
-belongs to the model and is not written yet. The flow's count of the flip-flops
-that RST_N reaches (L6, V4) and the datasheet's statement of the latency wait
-for the flow and the datasheet, which are listed in ``signoff/pending``.
+from that review, V1, V2 and V5 from the check of its fixes, and L6, L7, V3 and V4
+from the same review of the controller's benches and the model.
 
 .. list-table::
    :header-rows: 1
@@ -188,13 +188,14 @@ for the flow and the datasheet, which are listed in ``signoff/pending``.
        synchroniser and fails that row. ``flow`` bench: RST_N reaches
        exactly two flip-flops directly in the routed netlist.
    * - L7
-     - No bench estimated noise, although the comparator's resistor-loaded
-       preamp and the driver add noise that counts 2 (1 + Cp/32C) times at x
-       against a finest LSB of 6.25 mV.
+     - No bench estimates noise, although the driver and the comparator's
+       resistor-loaded preamp count at x against a finest LSB of 6.25 mV.
      - Moderate
-     - Noise at x from ``.noise`` of the driver and of the comparator's preamp
-       at each corner, printed as an estimate and used by the model.
-     - ``model`` bench.
+     - Noise at x from ``.noise`` of the driver and the preamp at each corner,
+       said to be an estimate, and used by the model.
+     - ``model`` bench: printed as ``noise_driver_x_mv``,
+       ``noise_comparator_x_mv`` and ``noise_x_mv`` (0.46 mV to 0.58 mV rms
+       over the corners), drawn in the model's ramp and sine.
    * - V1
      - A 6-bit trim cannot span 4 sigma of today's raw offset and still leave
        1.5 mV: 4 sigma at ff_hot needs a step of 3.28 mV at x.

@@ -15,7 +15,7 @@ controller --> sky130_fd_sc_hd drivers --> every switch <-----------------------
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of CI (`make check` in a fresh clone of the committed design, 2026-12-23). Worst means the worst value over the corners tt, ss_cold and ff_hot, and over 20 fixed-seed mismatch samples where a row has them. The View column says which netlist of the ota the run used. The ota is drawn (`layout/ota.tcl`, 93.72 um by 110.56 um, 10394 um^2) and every bench that holds it simulates its extracted layout with wire capacitance. Every other block is simulated from its schematic netlist with estimated loads on the wires between blocks. Note that signoff prints "met on the schematic" for these rows too, because the other blocks are schematics. The real-number model does not exist yet.
+Every figure below comes from the whole `signoff run` of CI (`make check` in a fresh clone of the committed design, 2026-12-23). Worst means the worst value over the corners tt, ss_cold and ff_hot, and over 20 fixed-seed mismatch samples where a row has them. The View column says which netlist of the ota the run used. The ota is drawn (`layout/ota.tcl`, 93.72 um by 110.56 um, 10394 um^2) and every bench that holds it simulates its extracted layout with wire capacitance. Every other block is simulated from its schematic netlist with estimated loads on the wires between blocks. Note that signoff prints "met on the schematic" for these rows too, because the other blocks are schematics. The model rows come from one `signoff sim signoff/mysplin.toml model --corner C -j 1` run at each corner, outside CI, and the model's parameters from block runs of the same netlists.
 
 | Figure | Worst | Limit | Bench | Corners | View |
 |---|---|---|---|---|---|
@@ -45,6 +45,11 @@ Every figure below comes from the whole `signoff run` of CI (`make check` in a f
 | Buffer L minus H offset, sigma at 0.6 V, 0.9 V and 1.2 V | 0.69 mV | 0.8 mV | refbuf_offset | all, 20 samples | schematic |
 | Thermometer DAC top-plate parasitic share | 0.213 % | 0.25 % | thermdac_levels | all | schematic |
 | Thermometer DAC level error at codes 8, 32 and 56 | 0.052 unit | 0.1 unit | thermdac_levels | all | schematic |
+| Model DNL, linear-mode ramp of about 100 hits a code | -0.08 to 0.08 LSB | ±0.5 LSB | model | all | model |
+| Model INL against the transfer function, same ramp | -0.145 LSB | ±0.75 LSB | model | all | model |
+| Model SNDR, sine filling segment 1 of map 24/32/40 (stretch) | 31.67 dB | 29 dB | model | all | model |
+| Model code minus transistor code, three inputs of map 8/28/56 | 0 | ±1 code | model | all | model, extracted ota |
+| Noise at x, estimate from `.noise` of the driver and the preamp (printed) | 0.46 to 0.58 mV rms | none | model | all | extracted ota, schematic preamp |
 
 The controller's share of the power is an estimate of 10 uA at 1.8 V, because the co-simulated controller draws no current. The ota's open-loop gain is 75.8 dB alone, and 67.1 dB at ff_hot with the gain network as its load (extracted, a run recorded in `doc/design_notes.md`). The loop and settling rows include that load. The rows that are still open stand in `signoff/pending` with their reasons.
 
@@ -72,6 +77,45 @@ Other targets run outside CI and write their results under `build/`:
 | `make layout-png` | Renews `doc/ota_layout.png` from that layout |
 | `make redraw-check` | Compares each hand-drawn leaf schematic in netgen with the netlist of the generated schematic it replaced (`tests/cases/<cell>_generated.spice`) |
 | `make crossings` | Runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (`signoff/crossings/mysplin.toml`) |
+
+## Real-number model
+
+`rtl/mysplin_model.sv` replaces the analog core behind the switch controls of `mysplin_ctrl`, and `rtl/mysplin_rnm.sv` joins the two behind the converter's own pins, with VINP and VINN as real ports in volts. The model samples x = VINP - VINN as the array tops open, computes both tops from charge on every falling CLK edge, and sets CMP high when TOPN - TOPP reaches the comparator's offset. Compile it with the controller and your bench:
+
+```
+iverilog -g2012 -o build/rnm.vvp rtl/mysplin_rnm.sv rtl/mysplin_model.sv rtl/mysplin_ctrl.sv BENCH.sv
+vvp -n build/rnm.vvp +model_params=FILE +model_seed=1
+```
+
+Without `+model_params` the model is ideal and gives the transfer function exactly, with no noise. A parameter file holds one name and value a line in volts, and `#` starts a comment. An unknown name, a line that is not a name and a value, or a file that cannot be opened stops the simulation. Noise is drawn from `+model_seed` (1 by default), so a run repeats.
+
+| Parameter | Ideal | Meaning |
+|---|---|---|
+| vrefp, vrefn, vcm | 1.3, 0.5, 0.9 | Bench references |
+| drv_gain, drv_offset | 1, 0 | Driver: VON - VOP = drv_gain x + drv_offset |
+| drv_noise | 0 | Driver noise at x, rms, drawn once a sample |
+| therm_low_gain, therm_high_gain | 1 | Level gain of DAC L and DAC H about VCM (top parasitic) |
+| therm_low_offset, therm_high_offset | 0 | Level error of each DAC at its reset code |
+| refbuf_level_low, _mid, _high | 0.6, 0.9, 1.2 | Buffer input levels of the offsets below |
+| refbuf_l_offset_low, _mid, _high | 0 | Buffer L output minus input at those levels, a parabola between them |
+| refbuf_h_offset_low, _mid, _high | 0 | The same for buffer H |
+| fine_share_4 to fine_share_0, fine_share_term | 1/2 to 1/32, 1/32 | Step of TOPP - TOPN over the step of a P bit's bottom plate |
+| neg_share | 1/2 | Step of TOPN - TOPP over the step of the N array's sampled bottom plate |
+| cmp_cm_low, _mid, _high | 0.7, 0.9, 1.1 | Comparator common modes of the offsets below |
+| cmp_offset_low, _mid, _high | 0 | TOPN - TOPP at which the comparator trips, trim code 32 |
+| cmp_trim_step | 0 | Change of that offset per trim code |
+| cmp_noise | 0 | Comparator noise at its input, rms, drawn at every strobe |
+
+The `model` bench (`benches/model.py`) measures every parameter at its corner from block runs in its own folder, then runs the model in Icarus with `benches/model_bench.sv` and converts three of the same inputs on transistors:
+
+| Block run | Deck | Method |
+|---|---|---|
+| Driver | `benches/model_driver.sp` | DC sweep of x from -0.7 V to 0.7 V with the fine arrays in track as load, a line fit. `.noise` of VON - VOP integrated from 1 Hz to 1 GHz |
+| Thermometer DACs and buffers | `benches/model_refs.sp` | Transient of both DACs with their buffers at codes 32, 8 and 56. Gain from codes 8 and 56, buffer offset as bus minus top at each code |
+| Fine arrays | `benches/model_fine.sp` | Transient with the comparator's inputs and the wire loads on the tops: each bit in turn and the N array's input stepped by 0.1 V near VCM, and the low rail under the terminating unit alone |
+| Comparator | `benches/model_comparator.sp` | DC sweeps of the input with the latch in reset, preamp outputs equal at the trip point: at common modes 0.7 V, 0.9 V and 1.1 V, and at trim codes 16 and 48. `.noise` of the preamp output over its gain |
+
+The noise figures are estimates from `.noise`, printed at x as `noise_driver_x_mv`, `noise_comparator_x_mv` and their root sum of squares `noise_x_mv`. The records are a ramp in linear mode from -0.81 V to 0.81 V in steps of 0.125 mV (about 100 hits a code), and a coherent sine of 2048 samples and 67 cycles that fills segment 1 of map 24/32/40 to within a quarter of its LSB. DNL and INL are in LSB of each code's segment, and INL is taken against the transfer function itself, with no gain or offset removed, because the breakpoints are absolute levels. The transistor conversions use map 8/28/56 with x = -703.1 mV (segment 0), -596.9 mV (3.1 mV above the join at B1) and 696.9 mV (segment 3), and `code_diff` is the model's code minus the transistor code for each. The bench prints its CPU time as `cpu_s`.
 
 ## Tools
 
