@@ -6,7 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
+from mysplin import codes, model
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
+LINEAR_MAP = (16, 32, 48)
+PWL_MAP = (24, 32, 40)
 
 
 def read_columns(path):
@@ -34,6 +38,50 @@ def read_values(path, row):
     if not values:
         raise ValueError(f"{path}: no values of {row}")
     return values
+
+
+def read_record(folder, name):
+    """Inputs and model codes of one record of the model bench"""
+    inputs = np.loadtxt(folder / f"{name}_inputs.txt", ndmin=1)
+    results = model.read_codes((folder / f"{name}.log").read_text())
+    if len(inputs) != len(results):
+        raise ValueError(f"{folder / name}: {len(inputs)} inputs for {len(results)} codes")
+    return inputs, np.array(results)
+
+
+def transfer_plot(spec, out, plt):
+    folder = spec / "model" / "tt"
+    figure, (linear, pwl) = plt.subplots(1, 2, figsize=(8, 3.5))
+    inputs, results = read_record(folder, "ramp")
+    linear.plot(inputs, results, linewidth=0.8)
+    linear.set_title("Linear map 16/32/48, model ramp")
+    ideal = np.linspace(-0.85, 0.85, 3401)
+    pwl.plot(ideal, [codes.expected_code(x, PWL_MAP) for x in ideal], color="grey", linewidth=0.8,
+             label="transfer function")
+    inputs, results = read_record(folder, "sine")
+    pwl.plot(inputs, results, ".", markersize=2, label="model, sine in segment 1")
+    pwl.set_title("Map 24/32/40")
+    pwl.legend(loc="upper left", fontsize=8)
+    for axis in (linear, pwl):
+        axis.set_xlabel("x (V)")
+        axis.set_ylabel("Code")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def linearity_plot(spec, out, plt):
+    inputs, results = read_record(spec / "model" / "tt", "ramp")
+    step = float(np.median(np.diff(inputs)))
+    dnl, inl, _ = model.histogram(results, inputs[0], step, LINEAR_MAP)
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4))
+    top.plot(range(1, 127), dnl, linewidth=0.8)
+    top.set_ylabel("DNL (LSB)")
+    bottom.plot(range(1, 128), inl, linewidth=0.8)
+    bottom.set_ylabel("INL (LSB)")
+    bottom.set_xlabel("Code")
+    top.set_title("Linear map, model at tt with parameters from its block runs")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
 
 
 def loop_gain_plot(spec, out, plt):
@@ -78,7 +126,9 @@ def main(argv):
     import matplotlib.pyplot as plt
 
     spec, out = Path(argv[1]) / "spec", Path(argv[2])
-    for name, plot in (("loop_gain", loop_gain_plot), ("offset", offset_plot)):
+    plots = (("transfer", transfer_plot), ("linearity", linearity_plot), ("loop_gain", loop_gain_plot),
+             ("offset", offset_plot))
+    for name, plot in plots:
         print(f"plots: {name}", file=sys.stderr)
         plot(spec, out / f"{name}.png", plt)
 

@@ -31,3 +31,18 @@ def test_values_by_corner(tmp_path):
     assert plots.read_values(table, "offset_trimmed") == {"tt": [0.25], "ff_hot": [-0.5]}
     with pytest.raises(ValueError):
         plots.read_values(table, "offset_held")
+
+
+def test_record_pairs_inputs_with_codes(tmp_path):
+    (tmp_path / "ramp_inputs.txt").write_text("-0.5\n0.0\n0.5\n")
+    (tmp_path / "ramp.log").write_text("model_bench: map 16/32/48\ncode 24\ncode 64\ncode 104\n")
+    inputs, results = plots.read_record(tmp_path, "ramp")
+    assert list(inputs) == [-0.5, 0.0, 0.5]
+    assert list(results) == [24, 64, 104]
+
+
+def test_record_with_a_missing_code_fails(tmp_path):
+    (tmp_path / "ramp_inputs.txt").write_text("-0.5\n0.0\n0.5\n")
+    (tmp_path / "ramp.log").write_text("code 24\ncode 64\n")
+    with pytest.raises(ValueError):
+        plots.read_record(tmp_path, "ramp")
