@@ -28,9 +28,9 @@ MIM = 4.7e-3
 # Contributors of the comparator: each has one or two sides, and a side is
 # shifted as a whole. Trim tails each run alone, since their signs differ.
 GROUPS = [
-    ("input pair", [r"M1(_\d+)?", r"M2(_\d+)?"]),
-    ("trim pairs", [r"MA\d(_\d+)?|MAF", r"MB\d(_\d+)?|MBF"]),
-    ("trim tails", [r"MT\d(_\d+)?|MTF"]),
+    ("input pair", [r"M1(_\d+|\[\d+\])?", r"M2(_\d+|\[\d+\])?"]),
+    ("trim pairs", [r"MA\d(_\d+|\[\d+\])?|MAF", r"MB\d(_\d+|\[\d+\])?|MBF"]),
+    ("trim tails", [r"MT\d(_\d+|\[\d+\])?|MTF"]),
     ("loads", [r"RLA", r"RLB"]),
     ("latch inputs", [r"MS1", r"MS2"]),
     ("latch NMOS", [r"MS3", r"MS4"]),
@@ -82,8 +82,10 @@ def shifted(text, names, scale=1.0):
         sigma *= scale
         fields = lines[index].split()
         if kind == "gate":
-            gate = f"gate_{name.lower()}"
-            added.append(f"vshift_{name.lower()} {gate} {fields[2]} dc {sigma:.6e}")
+            # vector instances such as M1[3] give plain node names
+            plain = re.sub(r"\W", "_", name.lower())
+            gate = f"gate_{plain}"
+            added.append(f"vshift_{plain} {gate} {fields[2]} dc {sigma:.6e}")
             fields[2] = gate
         else:
             key = "L" if kind == "length" else "W"

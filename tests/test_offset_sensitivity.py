@@ -1,5 +1,6 @@
 """Offset sensitivity tests"""
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -80,3 +81,15 @@ def test_no_comparator_fails():
 def test_shifted_scales_the_shift():
     text = sensitivity.shifted(NETLIST, {"M2"}, scale=4)
     assert f"vshift_m2 gate_m2 INN dc {4 * 5.456e-3 / math.sqrt(12):.6e}" in text
+
+
+def test_vector_instances_join_their_group_with_plain_nodes():
+    vector = NETLIST.replace("XM1_0 ", "XM1[0] ").replace("XM1_1 ", "XM1[1] ")
+    text = sensitivity.shifted(vector, {"M1[0]"})
+    assert "XM1[0] PA gate_m1_0_ TAIL" in text
+    assert "vshift_m1_0_ gate_m1_0_ INP" in text
+    patterns = dict(sensitivity.GROUPS)
+    assert re.fullmatch(patterns["input pair"][0], "M1[7]")
+    assert re.fullmatch(patterns["trim pairs"][1], "MB5[3]")
+    assert re.fullmatch(patterns["trim tails"][0], "MT4[1]")
+    assert not re.fullmatch(patterns["trim tails"][0], "MT[3]")

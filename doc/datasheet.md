@@ -29,6 +29,10 @@ clipped to 0 below the range and to 127 above it. A segment of w units therefore
 
 ![Transfer function](transfer.png)
 
+The linearity of the linear map comes from the real-number model, whose parameters are measured by block runs at each corner (driver gain and offset, each thermometer DAC's gain, the buffers' offsets, the fine array's weights, the comparator's offset, trim step and noise). The model's codes agree with the transistors' at the same inputs and corner.
+
+![DNL and INL](linearity.png)
+
 ## Choosing a map
 
 A map is legal when B1 ≥ 8, B2 − B1 ≥ 8, B3 − B2 ≥ 8 and B3 ≤ 56, so every segment is at least 8 units wide. An illegal map is never converted as set: the converter uses the linear map (16, 32, 48) and raises MAP_ERR until a legal map is read.
@@ -71,6 +75,11 @@ Every figure is the worst over the corners tt (27 °C, 1.8 V), ss_cold (−40 °
 | Code error | three DC inputs, linear map | 0 LSB | ±1 LSB | dc_linear, extracted |
 | Code error | three DC inputs, map 16/24/32 | 0 LSB | ±1 LSB | dc_pwl, extracted |
 | Code error | end segments of map 8/28/56 | 0 LSB | ±1 LSB | convert, extracted |
+| DNL, linear map | ramp of about 100 hits a code | −0.08 to 0.08 LSB | ±0.5 LSB | model_dnl, model |
+| INL, linear map | same ramp, against the transfer function | −0.145 to 0.095 LSB | ±0.75 LSB | model_inl, model |
+| SNDR | sine filling segment 1 of map 24/32/40 | 31.7 dB | 29 dB (stretch) | model_sndr, model |
+| Model code minus transistor code | three inputs of map 8/28/56 | 0 codes | ±1 code | model_agreement, model and extracted |
+| Noise at x, rms | driver and comparator, `.noise` estimate | 0.46 to 0.59 mV | | model bench, estimate |
 | Offset at x after trim | 20 samples | −0.51 mV | ±1.5 mV | offset_trimmed, extracted |
 | Offset at x before trim | 20 samples, TRIM = 32 | −8.1 to 13.6 mV | | offset_untrimmed, extracted |
 | Offset at x = ±0.7 V | trimmed at x = 0 | −0.83 mV | ±1.5 mV | offset_ends, extracted |
@@ -86,7 +95,7 @@ Every figure is the worst over the corners tt (27 °C, 1.8 V), ss_cold (−40 °
 | Controller power | tt, routed netlist, input activity 0.1 | 11.3 µW | | flow bench |
 | Controller timing | slow and fast Liberty, 5 % derate | setup slack 296.7 ns, hold slack 0.099 ns | ≥ 0 | flow_setup, flow_hold |
 
-The converter figures come from the CI run of 2026-12-23 on the committed design, the controller figures from the flow bench's run of the same day. The driver's loop gain at the three corners is below.
+The converter and model figures come from the CI run of 2026-12-23 on the committed design, the controller figures from the flow bench in the same run. The driver's loop gain at the three corners is below.
 
 ![Driver loop gain](loop_gain.png)
 
