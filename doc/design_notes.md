@@ -173,7 +173,19 @@ The groups add up to 15.7 mV against the 22.5 mV of CI's 20 samples, so this lin
 
 In the final ff_hot run (`signoff sim signoff/mysplin.toml offset --corner ff_hot --samples 20`, 3.0 min wall on 8 cores, 18 CPU-min) the residual at 1.98 V minus that at 1.62 V averages +0.98 mV (+2.7 mV/V) over the 20 samples and reaches +3.0 mV (+8.3 mV/V) in sample 20, whose trimmed residual is only +0.11 mV. The trim itself no longer follows the supply, so what remains is the untrimmed circuit's own supply dependence: a systematic slope, about +2 mV/V in the run with no mismatch noted above, plus a part that follows each sample's mismatch. Its source is not named yet; candidates are the latch, whose inputs sit at VDD less the load drop, and the charge that the VDD-swing switch gates inject into the arrays. The row stays in `signoff/pending` with its best figure, 1.55 mV (attempt 3) and 1.73 mV on the committed design. In CI's run the row lists 106 of its 120 values, because signoff keeps one of two equal values of a sample. Every sample printed both, and in 14 samples at tt and ss_cold the two supplies gave the same residual at the search's resolution of 0.25 mV.
 
-**200-sample run.** `make offset200` ran the final comparator at tt with three samples in parallel, and 122 of the 200 samples finished before it was stopped to free the machine. Over those 122 samples the raw sigma is 3.49 mV at x (mean +1.32 mV), the step 0.897 mV to 0.988 mV, no sample lies outside the trim range, the worst trimmed residual is -0.528 mV, the worst at the ends -0.785 mV and the worst held -1.353 mV. Its contributors are the input pair 2.95 mV (70 %), the trim pairs 1.42 mV (16 %), the latch inputs 1.11 mV (10 %) and the latch NMOS 0.71 mV (4 %), with every other group below 0.1 mV. The first two samples of a run drew nearly the same raw offset at every corner, which was seen but not looked into.
+**200-sample run.** `make offset200 OFFSET_JOBS=2` ran the committed comparator at tt on 2026-12-23 (schematic blocks, extracted ota, two samples at a time beside other work, about 107 minutes of wall time; it started before the leaf schematics were redrawn and before the KLU option, so it used the former, identical netlists and the default solver). All 200 samples finished. The raw sigma is 4.17 mV at x (mean +1.94 mV), the trim step 0.909 mV to 0.978 mV, no sample lies outside the trim range, the worst trimmed residual is -0.541 mV, the worst at the ends -0.834 mV and the worst held at 1.62 V and 1.98 V -1.377 mV, so the held row is met at tt in all 200 samples. The sensitivity runs name the contributors of the raw offset:
+
+| Contributor | Sigma at x | Share of variance |
+|---|---|---|
+| Input pair | 2.95 mV | 50.2 % |
+| Driver and fine arrays | 2.22 mV | 28.3 % |
+| Trim pairs | 1.42 mV | 11.5 % |
+| Latch inputs | 1.11 mV | 7.0 % |
+| Latch NMOS | 0.71 mV | 2.9 % |
+| Latch PMOS, latch buffers | below 0.1 mV | below 0.1 % |
+| Trim tails, loads, latch resets and capacitors | below 0.01 mV | below 0.01 % |
+
+An earlier run of the same target was stopped after 122 samples to free the machine, with nearly the same figures.
 
 **Offset search read stale results.** Symptom: after a new transient every trial read the same output, and a new trim code had no effect. Cause: a `stop` from the previous run stayed set, and `reset` reloads the deck, undoing earlier `alter` commands. Fix: `delete all` and `reset` before each run, then apply the trim code and level.
 
