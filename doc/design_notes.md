@@ -234,6 +234,8 @@ The model bench took 502 s of CPU time at tt, 488 s at ss_cold and 464 s at ff_h
 
 ## CPU time of the benches
 
+**KLU solver tried and dropped.** `option klu` made `convert` at tt about 15 % faster in a side-by-side pair of runs (169 s against 199 s, same codes), but in CI with eight runs at once the converter benches were no faster, and ngspice refuses `.noise` with KLU ("Noise simulation is not (yet) supported"), which the model bench needs. Every bench runs on the default solver.
+
 Each figure is the time of one single-threaded ngspice run, as printed in its log by ngspice ("Total elapsed time") or, for the offset search, by the script for each sample. They come from the whole `signoff run` of CI in a fresh clone on this 8-core machine (2026-12-23), with every bench at reltol 1e-4 and a 20 ns time-step cap, the ota extracted and every other block from its schematic. Eight runs shared the eight cores, so a figure is close to the CPU time of its run.
 
 | Bench | tt | ss_cold | ff_hot |
