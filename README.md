@@ -33,7 +33,7 @@ Every figure below comes from the whole `signoff run` of CI (`make check` in a f
 | Rippled supply range | 1.625 V to 1.970 V | 1.62 V to 1.98 V | ripple | all | extracted ota |
 | Bias current, slow ramp over fast ramp, and each over the live operating point | 1.00 | 0.9 to 1.1 | startup | all | extracted ota |
 | Clocks from conversion start to VALID | 15 | 16 | startup | all | extracted ota |
-| Total power, references and controller estimate included | 208 uW | 350 uW | power | tt | extracted ota |
+| Total power, references and the routed controller included | 201 uW | 350 uW | power | tt | extracted ota |
 | Driver differential phase margin | 69.2 deg | 60 deg | ota_loop | all | extracted ota |
 | Driver common-mode phase margin | 63.7 deg | 55 deg | ota_loop | all | extracted ota |
 | Driver settling to 1 mV of a 1.6 V step | 650 ns | 1000 ns | ota_step | all | extracted ota |
@@ -50,8 +50,14 @@ Every figure below comes from the whole `signoff run` of CI (`make check` in a f
 | Model SNDR, sine filling segment 1 of map 24/32/40 (stretch) | 31.67 dB | 29 dB | model | all | model |
 | Model code minus transistor code, three inputs of map 8/28/56 | 0 | ±1 code | model | all | model, extracted ota |
 | Noise at x, estimate from `.noise` of the driver and the preamp (printed) | 0.46 to 0.58 mV rms | none | model | all | extracted ota, schematic preamp |
+| Logic bench failures, 10032 checks of codes, maps, resets and release latency | 0 | 0 | logic | none | RTL and ideal model |
+| Outputs unknown after reset | 0 | 0 | logic | none | RTL |
+| Routing and antenna violations of the controller | 0 | 0 | flow | none | routed netlist |
+| Controller setup and hold slack, slow and fast Liberty, 5 % derate | 296.7 ns, 0.099 ns | 0 | flow | slow, fast | routed netlist |
+| Flip-flops that RST_N reaches directly (printed) | 2 | none | flow | none | routed netlist |
+| Controller power at tt, input activity 0.1 (printed) | 11.3 uW | none | flow | tt | routed netlist |
 
-The controller's share of the power is an estimate of 10 uA at 1.8 V, because the co-simulated controller draws no current. The ota's open-loop gain is 75.8 dB alone, and 67.1 dB at ff_hot with the gain network as its load (extracted, a run recorded in `doc/design_notes.md`). The loop and settling rows include that load. The rows that are still open stand in `signoff/pending` with their reasons.
+The co-simulated controller draws no current, so the power bench adds the routed controller's 11.3 uW from the flow bench, which fails if its own figure grows past that by 10 %. The ota's open-loop gain is 75.8 dB alone, and 67.1 dB at ff_hot with the gain network as its load (extracted, a run recorded in `doc/design_notes.md`). The loop and settling rows include that load. The rows that are still open stand in `signoff/pending` with their reasons.
 
 ## Quick start
 

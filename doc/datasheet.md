@@ -91,7 +91,7 @@ Every figure is the worst over the corners tt (27 °C, 1.8 V), ss_cold (−40 °
 | Driver PSRR | 100 kHz, 20 samples | 61.3 dB | 50 dB | ota_psrr, extracted |
 | Driver PSRR | 1 MHz, 20 samples | 42.4 dB (not met) | 50 dB (stretch) | ota_psrr_1meg, extracted |
 | Clocks to the first VALID | after a slow supply ramp, from clock 0 | 15 | 16 | conversion_clocks, extracted |
-| Total power | tt, references and controller included | 208 µW | 350 µW | power, extracted |
+| Total power | tt, references and the routed controller included | 201 µW | 350 µW | power, extracted |
 | Controller power | tt, routed netlist, input activity 0.1 | 11.3 µW | | flow bench |
 | Controller timing | slow and fast Liberty, 5 % derate | setup slack 296.7 ns, hold slack 0.099 ns | ≥ 0 | flow_setup, flow_hold |
 
