@@ -108,3 +108,4 @@ C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MO4 L=8 W=2 nf=1 ad="'int((nf+1)
 C {lab_pin.sym} 1120 30 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 1120 0 0 1 {name=l24 lab=VSS}
 C {opin.sym} 1120 -80 3 0 {name=p6 lab=ICMP}
+C {lab_wire.sym} 120 70 0 0 {name=l_nr sig_type=std_logic lab=NR}

@@ -658,3 +658,5 @@ C {sky130_fd_pr/nfet_01v8.sym} 6800 800 0 0 {name=MION L=0.15 W=0.84 nf=1 ad="'i
 C {lab_pin.sym} 6820 830 0 1 {name=l143 lab=VSS}
 C {lab_pin.sym} 6820 800 0 1 {name=l144 lab=VSS}
 C {opin.sym} 6900 750 0 0 {name=p15 lab=OUT}
+C {lab_wire.sym} 620 -200 0 0 {name=l_pa sig_type=std_logic lab=PA}
+C {lab_wire.sym} 980 -200 0 0 {name=l_pb sig_type=std_logic lab=PB}
