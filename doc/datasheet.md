@@ -95,7 +95,7 @@ Every figure is the worst over the corners tt (27 °C, 1.8 V), ss_cold (−40 °
 | Controller power | tt, routed netlist, input activity 0.1 | 11.3 µW | | flow bench |
 | Controller timing | slow and fast Liberty, 5 % derate | setup slack 296.7 ns, hold slack 0.099 ns | ≥ 0 | flow_setup, flow_hold |
 
-The converter and model figures come from the CI run of 2026-12-23 on the committed design, the controller figures from the flow bench in the same run. The driver's loop gain at the three corners is below.
+The converter figures come from the whole sign-off run of CI on 2026-12-23, before the model, logic and flow benches landed, and the total power from a later CI run that was stopped after its power bench. The model figures come from `signoff sim signoff/mysplin.toml model` runs at each corner on the same day, and the controller figures from the flow bench. The plots are made by `python3 -m mysplin.plots` from those runs: the transfer function and the linearity from the model bench at tt, the loop gain from the CI run's `ota_loop` bench, and the offsets from its `offset` bench. The driver's loop gain at the three corners is below.
 
 ![Driver loop gain](loop_gain.png)
 

@@ -250,6 +250,10 @@ Each figure is the time of one single-threaded ngspice run, as printed in its lo
 | offset, each of 20 samples | 43 to 69 s | 48 to 69 s | 51 to 74 s |
 | thermdac_levels | 7 s | 6 s | 7 s |
 | ota_loop, ota_step, refbuf_loop, and each sample of ota_psrr and refbuf_offset | about 1 s | about 1 s | about 1 s |
+| model (block runs, Icarus records, 3 transistor conversions; `signoff sim` runs of the model helper's branch, not CI) | 502 s | 488 s | 464 s |
+| model fault (`thermdac_top_load_unit`, the model bench on a patched copy, same source) | 416 s | 434 s | 404 s |
+| flow (no corners, one core, 2026-12-23 run) | 294 s | | |
+| logic (no corners) | about 10 s | | |
 
 The whole run took 208 CPU minutes, over the plan's 150, and 35.8 minutes of wall time on 8 cores, against the 30 minutes that the plan allows. signoff starts the runs in the order of the specification's rows, so the ripple bench (about 1000 s a corner) starts only after the offset samples, about 18 minutes in, and ends the run. Listing the benches longest first in `signoff/mysplin.toml` did not change that order: a second CI run in a fresh clone took 36.1 minutes. Since the first CI run every converter bench costs 1.5 to 1.9 times as much and the offset search 2 to 3 times. The extracted ota costs nothing measurable (`convert` at tt took 274 s with it and 271 s with the ota's schematic, two runs side by side). The new comparator costs the most: `convert` at tt took 211 s and 12985 time points with it, and 149 s and 9990 time points with the comparator of the first CI run in its place (two runs side by side, outside signoff). The CI time stays in `signoff/pending` until the comparator's time steps are understood. One conversion takes about 140 s at tt in the record run, against the plan's 1.5 minutes, and the record bench takes 19 minutes against the plan's 15.
 
