@@ -8,6 +8,10 @@ Each entry is a failure met while the converter was designed, with its symptom, 
 
 **Node lists read backwards.** Symptom: with the first wrapper, control outputs landed on the wrong nodes. Cause: the shim maps the first node of a port to its leftmost bit. Fix: every port counts upwards from the left, in node-list order.
 
+## Drawn leaf schematics
+
+**Start-up and model benches lost their probes.** Symptom: in CI, every start-up run failed on `no such vector as v(xdut.xcore.xbias.nr)`, and the model bench's comparator sweeps on `v(xcmp.pa)`. Cause: the drawn bias and comparator schematics carried NR, PA and PB only as wire attributes, which xschem does not use as names, so the nets came out as net1 and net2. netgen compares topology and cannot see a lost name. Fix: wire labels NR, PA and PB. One run of `startup` at ss_cold, tt and ff_hot and of `model` at tt, ss_cold and ff_hot followed.
+
 ## Controller through the flow
 
 The flow bench (`benches/flow.py`) takes `mysplin_ctrl` through the stock sky130hd flow with CORNERS = slow fast (ss at -40 C and 1.60 V, ff at -40 C and 1.95 V), a 5 % derate and the 1 MHz clock, then times the routed netlist with its extracted parasitics in OpenSTA, one corner at a time. A run on 2026-12-23 (one core, 294 s) gave 976 cells, no routing or antenna violation, a worst setup slack of 296.7 ns and a worst hold slack of 0.099 ns (fast), and 11.3 uW at tt with an input activity of 0.1. RST_N reaches exactly the two synchroniser flip-flops directly.
@@ -255,5 +259,5 @@ Each figure is the time of one single-threaded ngspice run, as printed in its lo
 | flow (no corners, one core, 2026-12-23 run) | 294 s | | |
 | logic (no corners) | about 10 s | | |
 
-The whole run took 208 CPU minutes, over the plan's 150, and 35.8 minutes of wall time on 8 cores, against the 30 minutes that the plan allows. signoff starts the runs in the order of the specification's rows, so the ripple bench (about 1000 s a corner) starts only after the offset samples, about 18 minutes in, and ends the run. Listing the benches longest first in `signoff/mysplin.toml` did not change that order: a second CI run in a fresh clone took 36.1 minutes. Since the first CI run every converter bench costs 1.5 to 1.9 times as much and the offset search 2 to 3 times. The extracted ota costs nothing measurable (`convert` at tt took 274 s with it and 271 s with the ota's schematic, two runs side by side). The new comparator costs the most: `convert` at tt took 211 s and 12985 time points with it, and 149 s and 9990 time points with the comparator of the first CI run in its place (two runs side by side, outside signoff). The CI time stays in `signoff/pending` until the comparator's time steps are understood. One conversion takes about 140 s at tt in the record run, against the plan's 1.5 minutes, and the record bench takes 19 minutes against the plan's 15.
+The whole run took 208 CPU minutes, over the plan's 150, and 35.8 minutes of wall time on 8 cores, against the 30 minutes that the plan allows. signoff starts the runs in the order of the specification's rows, so the ripple bench (about 1000 s a corner) starts only after the offset samples, about 18 minutes in, and ends the run. Listing the benches longest first in `signoff/mysplin.toml` did not change that order: a second CI run in a fresh clone took 36.1 minutes. Since the first CI run every converter bench costs 1.5 to 1.9 times as much and the offset search 2 to 3 times. The extracted ota costs nothing measurable (`convert` at tt took 274 s with it and 271 s with the ota's schematic, two runs side by side). The new comparator costs the most: `convert` at tt took 211 s and 12985 time points with it, and 149 s and 9990 time points with the comparator of the first CI run in its place (two runs side by side, outside signoff). The CI time stays in `signoff/pending` until the comparator's time steps are understood. A later CI run in a fresh clone, with the model, logic and flow benches, took 43.7 minutes of wall time and 266 CPU minutes, although its model bench stopped early on the fault below, so a whole run takes longer still. On a 2-core machine such a run would come close to CI's limit of 120 minutes. One conversion takes about 140 s at tt in the record run, against the plan's 1.5 minutes, and the record bench takes 19 minutes against the plan's 15.
 
