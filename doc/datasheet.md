@@ -79,7 +79,7 @@ Every figure is the worst over the corners tt (27 °C, 1.8 V), ss_cold (−40 °
 | INL, linear map | same ramp, against the transfer function | −0.145 to 0.095 LSB | ±0.75 LSB | model_inl, model |
 | SNDR | sine filling segment 1 of map 24/32/40 | 31.7 dB | 29 dB (stretch) | model_sndr, model |
 | Model code minus transistor code | three inputs of map 8/28/56 | 0 codes | ±1 code | model_agreement, model and extracted |
-| Noise at x, rms | driver and comparator, `.noise` estimate | 0.46 to 0.59 mV | | model bench, estimate |
+| Noise at x, rms | driver and comparator, `.noise` estimate | 0.46 to 0.58 mV | | model bench, estimate |
 | Offset at x after trim | 20 samples | −0.51 mV | ±1.5 mV | offset_trimmed, extracted |
 | Offset at x before trim | 20 samples, TRIM = 32 | −8.1 to 13.6 mV | | offset_untrimmed, extracted |
 | Offset at x = ±0.7 V | trimmed at x = 0 | −0.83 mV | ±1.5 mV | offset_ends, extracted |
