@@ -1,6 +1,8 @@
 Mysplin conversions in both end segments of map 8/28/56
 
-* The 8-unit end segments put the buffers at 0.6 V and 1.2 V
+* The 8-unit end segments put the buffers at 0.6 V and 1.2 V. The first
+* conversion moves DAC L by 20 units from B2 to B1 and DAC H by 24 units to B1;
+* the second moves DAC L by 28 units to B3. The post reads both buses' settling.
 .param trim=32 tclock=0.5u cycles=1e6 tclock2=3 tramp=1u rampstart=1 tdown=1 tup=2 tramp2=1u
 .param map1=8 map2=28 map3=56 map1b=8 map2b=28 map3b=56 mapchange=1
 .param x1=-0.7031 x2=0.6969 x3=0.6969 x4=0.6969 x5=0.6969 x6=0.6969 x7=0.6969 x8=0.6969
@@ -16,11 +18,11 @@ rsupply vdd_src vdd 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xp) v(xn) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.rst)
+save v(clk) v(xdut.xcore.vrefl) v(xdut.xcore.vrefh) v(xp) v(xn) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.rst)
 + v(bp1_5) v(bp1_4) v(bp1_3) v(bp1_2) v(bp1_1) v(bp1_0) v(bp2_5) v(bp2_4) v(bp2_3) v(bp2_2) v(bp2_1) v(bp2_0)
 + v(bp3_5) v(bp3_4) v(bp3_3) v(bp3_2) v(bp3_1) v(bp3_0)
 tran 20n 35u
-wrdata converter_wave.txt v(xp) v(xn) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.rst)
+wrdata converter_wave.txt v(clk) v(xdut.xcore.vrefl) v(xdut.xcore.vrefh) v(xp) v(xn) v(valid) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.rst)
 + v(bp1_5) v(bp1_4) v(bp1_3) v(bp1_2) v(bp1_1) v(bp1_0) v(bp2_5) v(bp2_4) v(bp2_3) v(bp2_2) v(bp2_1) v(bp2_0)
 + v(bp3_5) v(bp3_4) v(bp3_3) v(bp3_2) v(bp3_1) v(bp3_0)
 rusage totalcputime

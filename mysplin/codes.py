@@ -115,6 +115,9 @@ def conversions(columns, supply):
 
 
 def main(argv):
+    """Codes of a converter run; with --bus, also the bus settling of each trial"""
+    bus = "--bus" in argv[1:]
+    argv = [argv[0]] + [arg for arg in argv[1:] if arg != "--bus"]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = argv[1] if len(argv) > 1 else os.path.join(folder, "converter_wave.txt")
     supply = float(os.environ.get("SIGNOFF_VDD", argv[2] if len(argv) > 2 else "nan"))
@@ -122,7 +125,9 @@ def main(argv):
         print("codes: no supply voltage (SIGNOFF_VDD)", file=sys.stderr)
         return 2
     try:
-        results = conversions(read_wave(path), supply)
+        columns = read_wave(path)
+        results = conversions(columns, supply)
+        settling = bus_settling(columns, supply) if bus else []
     except (OSError, ValueError) as error:
         print(f"codes: {error}", file=sys.stderr)
         return 2
@@ -133,7 +138,19 @@ def main(argv):
         expected = expected_code(x, breakpoints)
         print(f"conversion x={x * 1e3:.2f} mV map={'/'.join(map(str, breakpoints))} code={code} expected={expected}")
         print(f"code_error = {code - expected}")
+    if bus and len(settling) != len(results):
+        print(f"codes: {len(settling)} sampling instants for {len(results)} conversions", file=sys.stderr)
+        return 2
+    for worst, rows in settling:
+        trials = ", ".join(f"{trial} {name} {seconds * 1e9:.0f}" for trial, name, seconds in rows)
+        print(f"bus settling to 0.5 mV in ns: {trials}")
+        print(f"bus_settle_ns = {worst * 1e9:.1f}")
     return 0
+
+
+def bus_settling(columns, supply):
+    from mysplin.bus import conversion_settling
+    return conversion_settling(columns, supply)
 
 
 if __name__ == "__main__":

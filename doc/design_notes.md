@@ -97,7 +97,16 @@ The third attempt meets both budgets at every corner (sigma(L - H) 0.666 mV to 0
 
 **Buffer phase margin 57 degrees with slow devices and low passives.** Symptom: the crossing run (`make crossings`, schematic) gave `refbuf_pm` 57.2 to 58.7 degrees at ss with res and cap low. Cause: the low Miller capacitor raised the unity-gain frequency to 2.7 MHz while the slow devices kept the second pole low, and the low zero resistor gave less phase lead. Fix: the zero resistor lengthened from 34 um to 44 um. The margin is now 63.0 to 65.1 degrees there, 74.9 to 76.1 at tt, 75.1 to 76.5 at ss_cold and 69.2 to 70.9 at ff_hot (`signoff sim`, schematic). The case cannot be an `at` on a corner, because res and cap are corner settings, so it stays a row of the crossing configuration, `signoff/crossings/mysplin.toml`.
 
-**Large steps settle slowly.** A scratch step test (schematic, 1.8 pF load) settles a 0.3 V step to 0.5 mV in 481 ns to 702 ns at tt and ss_cold against the plan's 400 ns, and 50 mV steps in 179 ns to 330 ns. The first buffer took 445 ns to 665 ns for the same step. No bench holds this yet, so it is listed in `signoff/pending`. Every conversion bench still gives the expected codes.
+**Large steps settle slowly.** A scratch step test (schematic, 1.8 pF load) settled a 0.3 V step to 0.5 mV in 481 ns to 702 ns at tt and ss_cold against the plan's 400 ns, and 50 mV steps in 179 ns to 330 ns. The first buffer took 445 ns to 665 ns for the same step. The `refbuf_settling` row now reads both buses in the `convert` bench's two conversions: each trial is judged over the half clock after the edge that sets it (`mysplin/bus.py`). On the committed design at ss_cold (`signoff sim signoff/mysplin.toml convert --corner ss_cold`, schematic ota) the first coarse trial settles in 227 ns to 234 ns and every fine trial in at most 244 ns, but the DAC steps do not settle within the half clock: DAC L moving 20 units to B1 (coarse 2), DAC H 24 units to B1 (fine 1) and DAC L 28 units to B3 read 493 ns to 495 ns, that is, still 6.9 mV, 13.1 mV and 9.8 mV from their level at the strobe 498 ns after the step. A clock after the step they are within 0.19 mV, and those trials' strobes come 1.5 us after it, so the codes are right at every corner. The step shows about 200 ns of slewing (2.2 uA of tail into the 1.57 pF Miller capacitor is 1.4 V/us at tt and about 0.8 V/us at ss_cold), a plateau near 33 mV from about 200 ns to 300 ns whose cause was not traced, and then a decay with the loop's time constant (1.94 MHz at ss_cold, 82 ns). Three attempts on a scratch copy of the schematic netlist, each judged by `refbuf_loop` at tt, ss_cold and ff_hot and by `convert` at ss_cold (`signoff sim`):
+
+| Attempt | Change | refbuf_settling at ss_cold | Phase margin, worst | Current at tt |
+|---|---|---|---|---|
+| committed | | 495.4 ns | 69.2 deg (ff_hot) | 17.9 uA |
+| 1 | Miller capacitor 28 by 28 um to 20 by 20 um | not judged: its scratch `convert` run did not start, and the loop fails first | 26.5 deg (ff_hot), 33.1 deg at tt | 17.9 uA |
+| 2 | mirror 4/6 to 4/3 and its degeneration halved, for a faster mirror pole | 498.1 ns; the first coarse trial slows to 394 ns | 81.6 deg | 17.9 uA |
+| 3 | tail and fold sources 1.5 times, output source 18 um to 14 um to hold the current | 498.0 ns (487.3 ns in the first conversion) | 58.7 deg at tt | 18.9 uA |
+
+Attempt 1's loop figures are from plain ngspice runs of the signoff decks with `ngbehavior=hsa`, the others from `signoff sim`. None meets the row without losing the phase margin row, since a 0.3 V step to 0.5 mV in 400 ns at ss_cold needs about twice the slew rate and loop bandwidth, that is, about twice the current at the 0.55 times current of that corner, against the 20 uA budget. The row stays in `signoff/pending` with the committed design's figure.
 
 ## Ota layout
 
@@ -237,6 +246,8 @@ The run took 11 minutes of wall time on 3 cores. At ff_rc_high the ota's settlin
 The model bench took 502 s of CPU time at tt, 488 s at ss_cold and 464 s at ff_hot (`signoff sim`, one corner a run, two runs side by side). The three transistor conversions took 462 s, 450 s and 422 s of it, the five block runs 31 s to 33 s and the three Icarus runs about 8 s. The planted fault `tests/faults/thermdac_top_load_unit.patch` (7 pF in place of 7 fF on the top of DAC L in `spice/core.sp`) gave `code_diff` of -7, -7 and -8 at x = 696.9 mV and +1 at the join, at tt, ss_cold and ff_hot. signoff ran the bench at all three corners for it (416 s, 434 s and 404 s of CPU time, 824 s of wall time with `-j 2`), so the fault costs as much as the bench itself. Run alone as `signoff run --only faults`, the check then started every specification row on a clean copy (`--only =spec` with an empty item list), which is the whole specification run, and that part was stopped after its first benches.
 
 ## CPU time of the benches
+
+**Time step cut sevenfold by the controller's bridges.** Symptom: the whole CI run over its 30 minutes, with `convert` at tt running 12968 accepted and 4327 rejected time points in 144 s of analysis (ngspice `rusage all`, one run alone). Cause: ngspice prints "Reducing trtol to 1 for xspice 'A' devices" and so judges the truncation error seven times more strictly wherever an XSPICE device is present, here the d_cosim controller and its bridges. The benches without one (offset, block runs) already run at the default trtol of 7. Fix: `xtrtol=7` in the `[spice]` options, which ngspice reports as "Override trtol to 7". Check: the same `convert` deck at tt run both ways, side by side outside signoff: 7348 accepted time points and 94 s of analysis against 12968 and 143 s; the same codes; the array tops' difference just before each of the 64 clock edges differs by at most 9 uV between the two where it is held (0.05 mV where it still moves, just after a DAC step), and the VREFL, VREFH and driver outputs by at most 0.09 mV. With the option, `ripple` at tt took 409 s alone (`signoff sim`, ota schematic; code_shift 0, 75.0 mV peak to peak; no trtol-1 run of it was made to compare) and `convert` at ss_cold 121 s (codes as expected).
 
 **KLU solver tried and dropped.** `option klu` made `convert` at tt about 15 % faster in a side-by-side pair of runs (169 s against 199 s, same codes), but in CI with eight runs at once the converter benches were no faster, and ngspice refuses `.noise` with KLU ("Noise simulation is not (yet) supported"), which the model bench needs. Every bench runs on the default solver.
 
