@@ -42,12 +42,14 @@ SINE_CYCLES = 67
 SEED = 1
 
 # Transistor conversions, map 8/28/56: one in segment 0, one 3.1 mV above the
-# join at B1 and one in segment 3. Codes are read at VALID, and the run lasts
-# 1.5 us past the third VALID of today's fixture, so that a release moved two
-# clocks earlier still fits.
+# join at B1 and one in segment 3. Each is one ngspice run of one thread in its
+# own folder, and the three start together before the block runs. The code is
+# read 0.5 us after VALID, which the fixture raises at 16.5 us, and the run
+# lasts 3 us past that.
 CONVERT_MAP = (8, 28, 56)
 CONVERT_INPUTS = (-0.7031, -0.5969, 0.6969)
-CONVERT_STOP = "52u"
+CONVERT_STOP = "20u"
+ERROR_LINE = re.compile(r"^\s*(Error|Fatal)", re.MULTILINE | re.IGNORECASE)
 
 
 def log(message):
@@ -63,12 +65,12 @@ class Runner:
         self.netlist = netlist
         self.cpu = {}
 
-    def deck(self, name, **fields):
+    def deck(self, name, folder=None, **fields):
         text = (ROOT / "benches" / f"{name}.sp").read_text()
         fields = dict(header=self.header, netlist=self.netlist, root=ROOT, **fields)
         for key, value in fields.items():
             text = text.replace("{" + key + "}", str(value))
-        path = self.work / f"{name}.sp"
+        path = (folder or self.work) / f"{name}.sp"
         path.write_text(text)
         return path
 
@@ -86,7 +88,7 @@ class Runner:
     def spice(self, name, **fields):
         path = self.deck(name, **fields)
         text = self.run(name, ["ngspice", "-b", path.name], f"{name}.log")
-        if re.search(r"^\s*(Error|Fatal)", text, re.MULTILINE | re.IGNORECASE):
+        if ERROR_LINE.search(text):
             raise SystemExit(f"model: {name} reports an error, see {self.work / (name + '.log')}")
         log(f"{name} took {self.cpu[name]:.1f} CPU seconds")
         return text
@@ -219,16 +221,43 @@ def mysplin_text():
     return (ROOT / "spice" / "mysplin.sp").read_text().replace("$ROOT", str(ROOT))
 
 
-def transistor_run(runner, header):
+def start_conversions(runner, header):
+    """One ngspice run for each input, each in its own folder, all started at once"""
     standard = ""
     if "sky130_fd_sc_hd" not in Path(header).read_text():
         standard = f".include {Path(os.environ.get('PDK_ROOT', '/opt/pdk')) / STANDARD_CELLS}"
-    params = " ".join(f"x{index + 1}={CONVERT_INPUTS[min(index, len(CONVERT_INPUTS) - 1)]}" for index in range(8))
     maps = " ".join(f"map{index + 1}={value} map{index + 1}b={value}" for index, value in enumerate(CONVERT_MAP))
-    runner.spice("model_convert", standard=standard, inputs=params, maps=maps, mysplin=mysplin_text(),
-                 stop=CONVERT_STOP)
-    results = codes.conversions(codes.read_wave(runner.work / "converter_wave.txt"), float(os.environ["SIGNOFF_VDD"]))
+    started = []
+    for number, x in enumerate(CONVERT_INPUTS, start=1):
+        folder = runner.work / f"convert_{number}"
+        folder.mkdir(exist_ok=True)
+        inputs = " ".join(f"x{index}={x}" for index in range(1, 9))
+        path = runner.deck("model_convert", folder=folder, standard=standard, inputs=inputs, maps=maps,
+                           mysplin=mysplin_text(), stop=CONVERT_STOP)
+        with open(folder / "model_convert.log", "w") as output:
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        started.append((folder, process))
+    return started
 
+
+def stop_conversions(started):
+    for _, process in started:
+        if process.poll() is None:
+            process.kill()
+
+
+def finish_conversions(runner, started):
+    """Waits for every conversion run, adds its CPU time and reads its code"""
+    results = []
+    for folder, process in started:
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        runner.cpu["model_convert"] = runner.cpu.get("model_convert", 0) + usage.ru_utime + usage.ru_stime
+        text = (folder / "model_convert.log").read_text()
+        if process.returncode != 0 or ERROR_LINE.search(text):
+            raise SystemExit(f"model: the conversion in {folder} failed, see {folder / 'model_convert.log'}")
+        results += codes.conversions(codes.read_wave(folder / "converter_wave.txt"), float(os.environ["SIGNOFF_VDD"]))
+    log(f"model_convert took {runner.cpu['model_convert']:.1f} CPU seconds in {len(started)} runs side by side")
     return model.pair_conversions(results, CONVERT_INPUTS, CONVERT_MAP)
 
 
@@ -243,6 +272,20 @@ def main():
     check_cells(netlist)
     runner = Runner(work, header, netlist)
     start = time.time()
+    conversions = start_conversions(runner, header)
+    try:
+        measure(runner, corner, vrefp, vrefn, vcm, conversions)
+    finally:
+        stop_conversions(conversions)
+    total = sum(runner.cpu.values())
+    log("CPU seconds " + ", ".join(f"{label} {seconds:.1f}" for label, seconds in runner.cpu.items())
+        + f", {time.time() - start:.0f} s wall")
+    print(f"cpu_s = {total:.1f}")
+
+
+def measure(runner, corner, vrefp, vrefn, vcm, conversions):
+    """Block runs, the model's records in Icarus, and the transistor codes"""
+    work = runner.work
 
     # block runs
     parameters = {"vrefp": vrefp, "vrefn": vrefn, "vcm": vcm}
@@ -283,16 +326,11 @@ def main():
     print(f"sndr_db = {sndr:.3f}")
 
     model_codes = model_run(runner, vvp, "agreement", np.array(CONVERT_INPUTS), CONVERT_MAP, vcm, parameters_path)
-    log(f"model codes {model_codes}, converting the same inputs on transistors")
-    transistor_codes = transistor_run(runner, header)
+    log(f"model codes {model_codes}, waiting for the same inputs on transistors")
+    transistor_codes = finish_conversions(runner, conversions)
     for x, model_code, transistor_code in zip(CONVERT_INPUTS, model_codes, transistor_codes):
         log(f"x = {x * 1e3:+.1f} mV: model {model_code}, transistors {transistor_code}")
         print(f"code_diff = {model_code - transistor_code}")
-
-    total = sum(runner.cpu.values())
-    log("CPU seconds " + ", ".join(f"{label} {seconds:.1f}" for label, seconds in runner.cpu.items())
-        + f", {time.time() - start:.0f} s wall")
-    print(f"cpu_s = {total:.1f}")
 
 
 if __name__ == "__main__":

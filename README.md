@@ -121,7 +121,7 @@ The `model` bench (`benches/model.py`) measures every parameter at its corner fr
 | Fine arrays | `benches/model_fine.sp` | Transient with the comparator's inputs and the wire loads on the tops: each bit in turn and the N array's input stepped by 0.1 V near VCM, and the low rail under the terminating unit alone |
 | Comparator | `benches/model_comparator.sp` | DC sweeps of the input with the latch in reset, preamp outputs equal at the trip point: at common modes 0.7 V, 0.9 V and 1.1 V, and at trim codes 16 and 48. `.noise` of the preamp output over its gain |
 
-The noise figures are estimates from `.noise`, printed at x as `noise_driver_x_mv`, `noise_comparator_x_mv` and their root sum of squares `noise_x_mv`. The records are a ramp in linear mode from -0.81 V to 0.81 V in steps of 0.125 mV (about 100 hits a code), and a coherent sine of 2048 samples and 67 cycles that fills segment 1 of map 24/32/40 to within a quarter of its LSB. DNL and INL are in LSB of each code's segment, and INL is taken against the transfer function itself, with no gain or offset removed, because the breakpoints are absolute levels. The transistor conversions use map 8/28/56 with x = -703.1 mV (segment 0), -596.9 mV (3.1 mV above the join at B1) and 696.9 mV (segment 3), and `code_diff` is the model's code minus the transistor code for each. The bench prints its CPU time as `cpu_s`.
+The noise figures are estimates from `.noise`, printed at x as `noise_driver_x_mv`, `noise_comparator_x_mv` and their root sum of squares `noise_x_mv`. The records are a ramp in linear mode from -0.81 V to 0.81 V in steps of 0.125 mV (about 100 hits a code), and a coherent sine of 2048 samples and 67 cycles that fills segment 1 of map 24/32/40 to within a quarter of its LSB. DNL and INL are in LSB of each code's segment, and INL is taken against the transfer function itself, with no gain or offset removed, because the breakpoints are absolute levels. The transistor conversions use map 8/28/56 with x = -703.1 mV (segment 0), -596.9 mV (3.1 mV above the join at B1) and 696.9 mV (segment 3), and `code_diff` is the model's code minus the transistor code for each. Each transistor conversion is one single-threaded ngspice run in its own folder (`convert_1` to `convert_3`); the three start together before the block runs, so the bench uses up to four cores for about a minute and a half. The bench prints its CPU time, all runs added, as `cpu_s`.
 
 ## Tools
 
