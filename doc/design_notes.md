@@ -105,8 +105,10 @@ The third attempt meets both budgets at every corner (sigma(L - H) 0.666 mV to 0
 | 1 | Miller capacitor 28 by 28 um to 20 by 20 um | not judged: its scratch `convert` run did not start, and the loop fails first | 26.5 deg (ff_hot), 33.1 deg at tt | 17.9 uA |
 | 2 | mirror 4/6 to 4/3 and its degeneration halved, for a faster mirror pole | 498.1 ns; the first coarse trial slows to 394 ns | 81.6 deg | 17.9 uA |
 | 3 | tail and fold sources 1.5 times, output source 18 um to 14 um to hold the current | 498.0 ns (487.3 ns in the first conversion) | 58.7 deg at tt | 18.9 uA |
+| 4 | a 1 pF MIM capacitor (22 by 22 um) from each bus to VSS in the core, so that the pair's gate-source capacitance kicks the bus less | 498.1 ns | not run | 17.9 uA |
+| 5 | the same with 2 pF (31 by 31 um) | 498.1 ns; the first coarse trial 170 ns to 329 ns | not run | 17.9 uA |
 
-Attempt 1's loop figures are from plain ngspice runs of the signoff decks with `ngbehavior=hsa`, the others from `signoff sim`. None meets the row without losing the phase margin row, since a 0.3 V step to 0.5 mV in 400 ns at ss_cold needs about twice the slew rate and loop bandwidth, that is, about twice the current at the 0.55 times current of that corner, against the 20 uA budget. The row stays in `signoff/pending` with the committed design's figure.
+Attempt 1's loop figures are from plain ngspice runs of the signoff decks with `ngbehavior=hsa`, the others from `signoff sim`. Probes of buffer L in the committed design's run showed why the DAC steps are slow: the DAC top falls within 20 ns, the pair's gate-source capacitance (56/7 devices) drags the tail and the bus down 85 mV at once, the bus then overshoots, the left fold node collapses from 1.39 V to 0.40 V for about 100 ns while the mirror starves, and only then does the output slew and settle; the tail node reaches its final level within 12 mV only about 400 ns after the step. Attempts 4 and 5 show that bus capacitance does not shorten this. None meets the row without losing the phase margin row, since a 0.3 V step to 0.5 mV in 400 ns at ss_cold needs about twice the slew rate and loop bandwidth, that is, about twice the current at the 0.55 times current of that corner, against the 20 uA budget. The row stays in `signoff/pending` with the committed design's figure.
 
 ## Ota layout
 
