@@ -15,7 +15,7 @@ controller --> sky130_fd_sc_hd drivers --> every switch <-----------------------
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of CI (`make check` in a fresh clone of the committed design, 2026-12-23). Worst means the worst value over the corners tt, ss_cold and ff_hot, and over 20 fixed-seed mismatch samples where a row has them. The View column says which netlist of the ota the run used. The ota is drawn (`layout/ota.tcl`, 93.72 um by 110.56 um, 10394 um^2) and every bench that holds it simulates its extracted layout with wire capacitance. Every other block is simulated from its schematic netlist with estimated loads on the wires between blocks. Note that signoff prints "met on the schematic" for these rows too, because the other blocks are schematics. The model rows come from one `signoff sim signoff/mysplin.toml model --corner C -j 1` run at each corner, outside CI, and the model's parameters from block runs of the same netlists.
+Every figure below comes from the whole `signoff run` of CI (`.ci/run` in a fresh clone of commit 7840d86, 2026-12-23; the commits after it change only documents and `signoff/pending`). Worst means the worst value over the corners tt, ss_cold and ff_hot, and over 20 fixed-seed mismatch samples where a row has them. The View column says which netlist of the ota the run used. The ota is drawn (`layout/ota.tcl`, 93.72 um by 110.56 um, 10394 um^2) and every bench that holds it simulates its extracted layout with wire capacitance. Every other block is simulated from its schematic netlist with estimated loads on the wires between blocks. Note that signoff prints "met on the schematic" for these rows too, because the other blocks are schematics. The model rows come from the same CI run, and the model's parameters from its block runs of the same netlists at each corner.
 
 | Figure | Worst | Limit | Bench | Corners | View |
 |---|---|---|---|---|---|
@@ -33,7 +33,7 @@ Every figure below comes from the whole `signoff run` of CI (`make check` in a f
 | Rippled supply range | 1.625 V to 1.970 V | 1.62 V to 1.98 V | ripple | all | extracted ota |
 | Bias current, slow ramp over fast ramp, and each over the live operating point | 1.00 | 0.9 to 1.1 | startup | all | extracted ota |
 | Clocks from conversion start to VALID | 15 | 16 | startup | all | extracted ota |
-| Total power, references and the routed controller included | 201 uW | 350 uW | power | tt | extracted ota |
+| Total power, references and the routed controller included | 202 uW | 350 uW | power | tt | extracted ota |
 | Driver differential phase margin | 69.2 deg | 60 deg | ota_loop | all | extracted ota |
 | Driver common-mode phase margin | 63.7 deg | 55 deg | ota_loop | all | extracted ota |
 | Driver settling to 1 mV of a 1.6 V step | 650 ns | 1000 ns | ota_step | all | extracted ota |
@@ -42,6 +42,7 @@ Every figure below comes from the whole `signoff run` of CI (`make check` in a f
 | Ota open-loop DC gain, alone (`signoff/ota.toml`) | 75.8 dB | 70 dB | ota_open | all | extracted ota |
 | Ota area | 10394 um^2 | none | drawn layout | | layout |
 | Reference buffer phase margin with the P array | 69.2 deg | 60 deg | refbuf_loop | all | schematic |
+| Bus settling to 0.5 mV within the half clock after each trial (open) | 498 ns | 400 ns | convert | all | extracted ota |
 | Buffer L minus H offset, sigma at 0.6 V, 0.9 V and 1.2 V | 0.69 mV | 0.8 mV | refbuf_offset | all, 20 samples | schematic |
 | Thermometer DAC top-plate parasitic share | 0.213 % | 0.25 % | thermdac_levels | all | schematic |
 | Thermometer DAC level error at codes 8, 32 and 56 | 0.052 unit | 0.1 unit | thermdac_levels | all | schematic |

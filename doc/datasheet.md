@@ -91,11 +91,11 @@ Every figure is the worst over the corners tt (27 °C, 1.8 V), ss_cold (−40 °
 | Driver PSRR | 100 kHz, 20 samples | 61.3 dB | 50 dB | ota_psrr, extracted |
 | Driver PSRR | 1 MHz, 20 samples | 42.4 dB (not met) | 50 dB (stretch) | ota_psrr_1meg, extracted |
 | Clocks to the first VALID | after a slow supply ramp, from clock 0 | 15 | 16 | conversion_clocks, extracted |
-| Total power | tt, references and the routed controller included | 201 µW | 350 µW | power, extracted |
+| Total power | tt, references and the routed controller included | 202 µW | 350 µW | power, extracted |
 | Controller power | tt, routed netlist, input activity 0.1 | 11.3 µW | | flow bench |
 | Controller timing | slow and fast Liberty, 5 % derate | setup slack 296.7 ns, hold slack 0.099 ns | ≥ 0 | flow_setup, flow_hold |
 
-The converter figures come from the whole sign-off run of CI on 2026-12-23, before the model, logic and flow benches landed, and the total power from a later CI run that was stopped after its power bench. The model figures come from `signoff sim signoff/mysplin.toml model` runs at each corner on the same day, and the controller figures from the flow bench. The plots are made by `python3 -m mysplin.plots` from those runs: the transfer function and the linearity from the model bench at tt, the loop gain from the CI run's `ota_loop` bench, and the offsets from its `offset` bench. The driver's loop gain at the three corners is below.
+The figures come from the whole sign-off run of CI in a fresh clone of commit 7840d86 on 2026-12-23 (`.ci/run`), the model figures from its model bench and the controller figures from its flow bench. The plots are made by `python3 -m mysplin.plots` from that run (remade from it, they match the committed files byte for byte): the transfer function and the linearity from the model bench at tt, the loop gain from the CI run's `ota_loop` bench, and the offsets from its `offset` bench. The driver's loop gain at the three corners is below.
 
 ![Driver loop gain](loop_gain.png)
 

@@ -97,7 +97,7 @@ The third attempt meets both budgets at every corner (sigma(L - H) 0.666 mV to 0
 
 **Buffer phase margin 57 degrees with slow devices and low passives.** Symptom: the crossing run (`make crossings`, schematic) gave `refbuf_pm` 57.2 to 58.7 degrees at ss with res and cap low. Cause: the low Miller capacitor raised the unity-gain frequency to 2.7 MHz while the slow devices kept the second pole low, and the low zero resistor gave less phase lead. Fix: the zero resistor lengthened from 34 um to 44 um. The margin is now 63.0 to 65.1 degrees there, 74.9 to 76.1 at tt, 75.1 to 76.5 at ss_cold and 69.2 to 70.9 at ff_hot (`signoff sim`, schematic). The case cannot be an `at` on a corner, because res and cap are corner settings, so it stays a row of the crossing configuration, `signoff/crossings/mysplin.toml`.
 
-**Large steps settle slowly.** A scratch step test (schematic, 1.8 pF load) settled a 0.3 V step to 0.5 mV in 481 ns to 702 ns at tt and ss_cold against the plan's 400 ns, and 50 mV steps in 179 ns to 330 ns. The first buffer took 445 ns to 665 ns for the same step. The `refbuf_settling` row now reads both buses in the `convert` bench's two conversions: each trial is judged over the half clock after the edge that sets it (`mysplin/bus.py`). On the committed design at ss_cold (`signoff sim signoff/mysplin.toml convert --corner ss_cold`, schematic ota) the first coarse trial settles in 227 ns to 234 ns and every fine trial in at most 244 ns, but the DAC steps do not settle within the half clock: DAC L moving 20 units to B1 (coarse 2), DAC H 24 units to B1 (fine 1) and DAC L 28 units to B3 read 493 ns to 495 ns, that is, still 6.9 mV, 13.1 mV and 9.8 mV from their level at the strobe 498 ns after the step. A clock after the step they are within 0.19 mV, and those trials' strobes come 1.5 us after it, so the codes are right at every corner. The step shows about 200 ns of slewing (2.2 uA of tail into the 1.57 pF Miller capacitor is 1.4 V/us at tt and about 0.8 V/us at ss_cold), a plateau near 33 mV from about 200 ns to 300 ns whose cause was not traced, and then a decay with the loop's time constant (1.94 MHz at ss_cold, 82 ns). Three attempts on a scratch copy of the schematic netlist, each judged by `refbuf_loop` at tt, ss_cold and ff_hot and by `convert` at ss_cold (`signoff sim`):
+**Large steps settle slowly.** A scratch step test (schematic, 1.8 pF load) settled a 0.3 V step to 0.5 mV in 481 ns to 702 ns at tt and ss_cold against the plan's 400 ns, and 50 mV steps in 179 ns to 330 ns. The first buffer took 445 ns to 665 ns for the same step. The `refbuf_settling` row now reads both buses in the `convert` bench's two conversions: each trial is judged over the half clock after the edge that sets it (`mysplin/bus.py`). On the committed design at ss_cold (`signoff sim signoff/mysplin.toml convert --corner ss_cold`, schematic ota) the first coarse trial settles in 227 ns to 234 ns and every fine trial in at most 232 ns, but the DAC steps do not settle within the half clock: DAC L moving 20 units to B1 (coarse 2), DAC H 24 units to B1 (fine 1) and DAC L 28 units to B3 read 493 ns to 495 ns, that is, still 6.9 mV, 13.1 mV and 9.8 mV from their level at the strobe 498 ns after the step. A clock after the step they are within 0.19 mV, and those trials' strobes come 1.5 us after it, so the codes are right at every corner. The 20-unit step of DAC L shows about 140 ns of slewing at about 1.4 V/us, a plateau near 33 mV from about 200 ns to 300 ns (see the probes below), and then a decay with the loop's time constant (1.94 MHz at ss_cold, 82 ns). Five attempts on a scratch copy of the schematic netlist, each judged by `refbuf_loop` at tt, ss_cold and ff_hot and by `convert` at ss_cold (`signoff sim`):
 
 | Attempt | Change | refbuf_settling at ss_cold | Phase margin, worst | Current at tt |
 |---|---|---|---|---|
@@ -108,7 +108,7 @@ The third attempt meets both budgets at every corner (sigma(L - H) 0.666 mV to 0
 | 4 | a 1 pF MIM capacitor (22 by 22 um) from each bus to VSS in the core, so that the pair's gate-source capacitance kicks the bus less | 498.1 ns | not run | 17.9 uA |
 | 5 | the same with 2 pF (31 by 31 um) | 498.1 ns; the first coarse trial 170 ns to 329 ns | not run | 17.9 uA |
 
-Attempt 1's loop figures are from plain ngspice runs of the signoff decks with `ngbehavior=hsa`, the others from `signoff sim`. Probes of buffer L in the committed design's run showed why the DAC steps are slow: the DAC top falls within 20 ns, the pair's gate-source capacitance (56/7 devices) drags the tail and the bus down 85 mV at once, the bus then overshoots, the left fold node collapses from 1.39 V to 0.40 V for about 100 ns while the mirror starves, and only then does the output slew and settle; the tail node reaches its final level within 12 mV only about 400 ns after the step. Attempts 4 and 5 show that bus capacitance does not shorten this. None meets the row without losing the phase margin row, since a 0.3 V step to 0.5 mV in 400 ns at ss_cold needs about twice the slew rate and loop bandwidth, that is, about twice the current at the 0.55 times current of that corner, against the 20 uA budget. The row stays in `signoff/pending` with the committed design's figure.
+Attempt 1's loop figures are from plain ngspice runs of the signoff decks with `ngbehavior=hsa`, the others from `signoff sim`. Probes of buffer L in the committed design's run showed why the DAC steps are slow: the DAC top falls within 20 ns, the pair's gate-source capacitance (56/7 devices) drags the tail and the bus down 85 mV at once, the bus then overshoots, the left fold node collapses from 1.39 V to 0.40 V for about 100 ns while the mirror starves, and only then does the output slew and settle; the tail node reaches its final level within 12 mV only about 400 ns after the step. Attempts 4 and 5 show that bus capacitance does not shorten this. None meets the row, and attempts 1 and 3 lose the phase margin row. By the estimate of slewing and decay above, a 0.3 V step to 0.5 mV in 400 ns at ss_cold needs about twice the slew rate and loop bandwidth, that is, about twice the current at that corner's 0.55 times current, against the 20 uA budget. The row stays in `signoff/pending` with the committed design's figure.
 
 ## Ota layout
 
@@ -253,24 +253,21 @@ The model bench took 502 s of CPU time at tt, 488 s at ss_cold and 464 s at ff_h
 
 **KLU solver tried and dropped.** `option klu` made `convert` at tt about 15 % faster in a side-by-side pair of runs (169 s against 199 s, same codes), but in CI with eight runs at once the converter benches were no faster, and ngspice refuses `.noise` with KLU ("Noise simulation is not (yet) supported"), which the model bench needs. Every bench runs on the default solver.
 
-Each figure is the time of one single-threaded ngspice run, as printed in its log by ngspice ("Total elapsed time") or, for the offset search, by the script for each sample. They come from the whole `signoff run` of CI in a fresh clone on this 8-core machine (2026-12-23), with every bench at reltol 1e-4 and a 20 ns time-step cap, the ota extracted and every other block from its schematic. Eight runs shared the eight cores, so a figure is close to the CPU time of its run.
+Each figure is the time of one single-threaded ngspice run, as printed in its log by ngspice ("Total elapsed time"), or, for the offset search and the model bench, by the script (the model bench's figure adds its block runs, Icarus and the three transistor conversions). They come from the whole `.ci/run` in a fresh clone of commit 7840d86 on this 8-core machine (2026-12-23, HOME empty), with every bench at reltol 1e-4, xtrtol 7 and a 20 ns time-step cap, the ota extracted and every other block from its schematic. Eight runs or more shared the eight cores, so a figure is above the time of the same run alone (`convert` at ss_cold took 121 s alone and 174 s here; the model bench's conversions 233 s alone and 474 s to 494 s here, where they overlapped the last offset samples and the ripple runs).
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| record (8 conversions) | 1143 s | not run (tt row) | not run (tt row) |
-| ripple (3 conversions and the bank) | 997 s | 954 s | 1025 s |
-| startup (two ramps, two conversions) | 468 s | 443 s | 487 s |
-| dc_pwl (3 conversions) | 405 s | 395 s | 395 s |
-| dc_linear (3 conversions) | 402 s | 373 s | 378 s |
-| convert (2 conversions) | 268 s | 279 s | 273 s |
-| power (1 conversion) | 213 s | not run (tt row) | not run (tt row) |
-| offset, each of 20 samples | 43 to 69 s | 48 to 69 s | 51 to 74 s |
-| thermdac_levels | 7 s | 6 s | 7 s |
-| ota_loop, ota_step, refbuf_loop, and each sample of ota_psrr and refbuf_offset | about 1 s | about 1 s | about 1 s |
-| model (block runs, Icarus records, 3 transistor conversions; `signoff sim` runs of the model helper's branch, not CI) | 502 s | 488 s | 464 s |
-| model fault (`thermdac_top_load_unit`, the model bench on a patched copy, same source) | 416 s | 434 s | 404 s |
-| flow (no corners, one core, 2026-12-23 run) | 294 s | | |
-| logic (no corners) | about 10 s | | |
+| record (8 conversions) | 574 s | not run (tt row) | not run (tt row) |
+| ripple (3 conversions and the bank) | 750 s | 710 s | 748 s |
+| startup (two ramps, two conversions) | 262 s | 263 s | 260 s |
+| dc_pwl (3 conversions) | 251 s | 230 s | 260 s |
+| dc_linear (3 conversions) | 256 s | 216 s | 257 s |
+| convert (2 conversions) | 185 s | 174 s | 166 s |
+| power (1 conversion) | 285 s | not run (tt row) | not run (tt row) |
+| offset, each of 20 samples | 41 s to 82 s a sample, 3214 s for all 60 | | |
+| model (block runs, Icarus records, 3 transistor conversions side by side) | 545 s, 305 s wall | 524 s, 296 s wall | 527 s, 301 s wall |
+| model fault (`thermdac_top_load_unit`, the model bench on a patched copy) | 305 s, 94 s wall | 307 s, 94 s wall | 282 s, 85 s wall |
+| flow (no corners, one core; the 2026-12-23 run of the flow bench alone, not read from this CI run) | 294 s | | |
 
-The whole run took 208 CPU minutes, over the plan's 150, and 35.8 minutes of wall time on 8 cores, against the 30 minutes that the plan allows. signoff starts the runs in the order of the specification's rows, so the ripple bench (about 1000 s a corner) starts only after the offset samples, about 18 minutes in, and ends the run. Listing the benches longest first in `signoff/mysplin.toml` did not change that order: a second CI run in a fresh clone took 36.1 minutes. Since the first CI run every converter bench costs 1.5 to 1.9 times as much and the offset search 2 to 3 times. The extracted ota costs nothing measurable (`convert` at tt took 274 s with it and 271 s with the ota's schematic, two runs side by side). The new comparator costs the most: `convert` at tt took 211 s and 12985 time points with it, and 149 s and 9990 time points with the comparator of the first CI run in its place (two runs side by side, outside signoff). The CI time stays in `signoff/pending` until the comparator's time steps are understood. A later CI run in a fresh clone, with the model, logic and flow benches, took 43.7 minutes of wall time and 266 CPU minutes, although its model bench stopped early on the fault below, so a whole run takes longer still. On a 2-core machine such a run would come close to CI's limit of 120 minutes. One conversion takes about 140 s at tt in the record run, against the plan's 1.5 minutes, and the record bench takes 19 minutes against the plan's 15.
+The whole `.ci/run` took 29.2 minutes of wall time (`time`: 29 min 15 s), against the 30 minutes that the plan allows: the specification rows 1562 s and the faults 181 s in signoff's own count. Added from the table, with about 150 s for the small benches, the runs took about 200 CPU minutes, over the plan's 150, of which the offset search alone is 54 minutes; on 2 cores such a run would take about 100 minutes of CI's 120. The record bench took 9.6 minutes against the plan's 15, and one conversion about 90 s in the `convert` bench at tt, against the plan's 1.5 minutes. An earlier CI run of the same benches before the two changes above (trtol 1, the model's conversions in one run) took 43.7 minutes of wall time and 266 CPU minutes; one before the model, logic and flow benches took 35.8 minutes and 208 CPU minutes, with the ripple bench at about 1000 s a corner starting after the offset samples. signoff starts the runs in the order of the specification's rows, and listing the benches longest first in `signoff/mysplin.toml` did not change that order. The extracted ota costs nothing measurable (`convert` at tt took 274 s with it and 271 s with the ota's schematic, two runs side by side).
 
