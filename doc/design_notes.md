@@ -269,5 +269,5 @@ Each figure is the time of one single-threaded ngspice run, as printed in its lo
 | model fault (`thermdac_top_load_unit`, the model bench on a patched copy) | 305 s, 94 s wall | 307 s, 94 s wall | 282 s, 85 s wall |
 | flow (no corners, one core; the 2026-12-23 run of the flow bench alone, not read from this CI run) | 294 s | | |
 
-The whole `.ci/run` took 29.2 minutes of wall time (`time`: 29 min 15 s), against the 30 minutes that the plan allows: the specification rows 1562 s and the faults 181 s in signoff's own count. Added from the table, with about 150 s for the small benches, the runs took about 200 CPU minutes, over the plan's 150, of which the offset search alone is 54 minutes; on 2 cores such a run would take about 100 minutes of CI's 120. The record bench took 9.6 minutes against the plan's 15, and one conversion about 90 s in the `convert` bench at tt, against the plan's 1.5 minutes. An earlier CI run of the same benches before the two changes above (trtol 1, the model's conversions in one run) took 43.7 minutes of wall time and 266 CPU minutes; one before the model, logic and flow benches took 35.8 minutes and 208 CPU minutes, with the ripple bench at about 1000 s a corner starting after the offset samples. signoff starts the runs in the order of the specification's rows, and listing the benches longest first in `signoff/mysplin.toml` did not change that order. The extracted ota costs nothing measurable (`convert` at tt took 274 s with it and 271 s with the ota's schematic, two runs side by side).
+The whole `.ci/run` took 29.2 minutes of wall time (`time`: 29 min 15 s), against the 30 minutes that the plan allows: the specification rows 1562 s and the faults 181 s in signoff's own count. A second `.ci/run` in a fresh clone of commit 87627e1, which changes only documents and `signoff/pending` after 7840d86, took 23.2 minutes (specification rows 1221 s, faults 158 s) with every figure the same; the 6-minute spread between the two is how much the wall time moves from run to run on this machine. The small benches (ota_loop, ota_step, ota_psrr, refbuf_loop, refbuf_offset, thermdac_levels) print no elapsed time; they took about 1 s to 7 s a run in the earlier runs, and the logic bench about 10 s. Added from the table, with about 150 s for the small benches, the runs took about 200 CPU minutes, over the plan's 150, of which the offset search alone is 54 minutes; on 2 cores such a run would take about 100 minutes of CI's 120. The record bench took 9.6 minutes against the plan's 15, and one conversion about 90 s in the `convert` bench at tt, against the plan's 1.5 minutes. An earlier CI run of the same benches before the two changes above (trtol 1, the model's conversions in one run) took 43.7 minutes of wall time and 266 CPU minutes; one before the model, logic and flow benches took 35.8 minutes and 208 CPU minutes, with the ripple bench at about 1000 s a corner starting after the offset samples. signoff starts the runs in the order of the specification's rows, and listing the benches longest first in `signoff/mysplin.toml` did not change that order. The extracted ota costs nothing measurable (`convert` at tt took 274 s with it and 271 s with the ota's schematic, two runs side by side).
 
