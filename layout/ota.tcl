@@ -12,19 +12,7 @@ cellname create ota
 load ota
 tech unlock *
 
-# Draw helpers
-proc um {value} { return "[format %.3f $value]um" }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc via {kind x y} {
-    set half [dict get {via1 0.13 via2 0.14 via3 0.16} $kind]
-    box [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
-    sky130::${kind}_draw
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # Channels: base y and the track order of each
 set pitch 0.9
@@ -35,119 +23,6 @@ array set channel_nets {
     Nb1 {VSS TAIL D1 D2 INP INN VCASN X1 X2}
     Nb2 {VSS TAIL D1 D2 INP INN VCASN CMC CMD CMS VCM E1 E2}
     P   {VDD IREF NREF VCASN CMC CMD X1 X2 OUTP OUTN}
-}
-
-proc track_y {chan net} {
-    global channel_base channel_nets pitch
-    set index [lsearch -exact $channel_nets($chan) $net]
-    if {$index < 0} { error "net $net has no track in channel $chan" }
-    return [expr {$channel_base($chan) + $index * $pitch}]
-}
-
-# Run a metal2 stub from a via1 or via2 landing up to its track
-proc stub {chan net x y} {
-    global reach
-    set ty [track_y $chan $net]
-    rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ty
-    via via2 $x $ty
-    lappend reach($chan,$net) $x
-}
-
-# Place a transistor by the left strip and the top of its diffusion
-proc mos {name device w l nf x top chan snet dnet gnet} {
-    set pfet [string match pfet* $device]
-    set yoff [expr {$pfet ? -0.18 : -0.155}]
-    set gb0 [expr {$pfet ? 0.205 : 0.16}]
-    set gb1 [expr {$pfet ? 0.435 : 0.39}]
-    set step [expr {$l + 0.29}]
-    set span [expr {$nf * $step}]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$device \
-        w $w l $l nf $nf guard 0 topc 1 botc 0]
-    box 0 0 0 0
-    getcell $cell child 0 0 parent [um [expr {$x + $span / 2.0}]] [um [expr {$top - $w / 2.0 - $yoff}]]
-    identify $name
-
-    # Tie source and drain strips to their tracks
-    set vy [expr {$w >= 1.0 ? $top - 0.35 : $top - $w / 2.0}]
-    for {set k 0} {$k <= $nf} {incr k} {
-        set sx [expr {$x + $k * $step}]
-        via via1 $sx $vy
-        stub $chan [expr {$k % 2 ? $dnet : $snet}] $sx $vy
-    }
-
-    # Join the gate contacts and tie them left of the device
-    set gy [expr {$top + ($gb0 + $gb1) / 2.0}]
-    rect metal1 [expr {$x - 0.9}] [expr {$top + $gb0}] [expr {$x + $span - 0.165}] [expr {$top + $gb1}]
-    via via1 [expr {$x - 0.6}] $gy
-    stub $chan $gnet [expr {$x - 0.6}] $gy
-}
-
-# Place a chain of high-resistance poly segments whose tops line up
-proc reschain {name l xs top chan first last} {
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l $l guard 0]
-    set cy [expr {$top - $l / 2.0 - 2.08}]
-    set upper [expr {$cy + $l / 2.0 + 1.0}]
-    set lower [expr {$cy - $l / 2.0 - 1.0}]
-    set count [llength $xs]
-    for {set k 0} {$k < $count} {incr k} {
-        set x [lindex $xs $k]
-        box 0 0 0 0
-        getcell $cell child 0 0 parent [um $x] [um $cy]
-        identify ${name}_$k
-        if {$k + 1 < $count} {
-            set next [lindex $xs [expr {$k + 1}]]
-            set jy [expr {$k % 2 ? $upper : $lower}]
-            rect metal1 [expr {$x - 0.125}] [expr {$jy - 0.15}] [expr {$next + 0.125}] [expr {$jy + 0.15}]
-        }
-    }
-    via via1 [lindex $xs 0] $upper
-    stub $chan $first [lindex $xs 0] $upper
-    via via1 [lindex $xs end] $upper
-    stub $chan $last [lindex $xs end] $upper
-}
-
-# Place a MIM capacitor by its centre and the top edge of its bottom plate
-proc mim {name size cx top chan topnet botnet} {
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $size l $size]
-    set cy [expr {$top - $size / 2.0 - 0.2}]
-    box 0 0 0 0
-    getcell $cell child 0 0 parent [um $cx] [um $cy]
-    identify $name
-
-    # Bring the bottom plate up through a metal3 tab
-    set xb [expr {$cx - $size / 2.0}]
-    rect metal3 [expr {$xb - 0.2}] [expr {$top - 0.1}] [expr {$xb + 0.2}] [expr {$top + 0.8}]
-    via via2 $xb [expr {$top + 0.6}]
-    stub $chan $botnet $xb [expr {$top + 0.6}]
-
-    # Bring the top plate up through a metal4 tab
-    set xt [expr {$cx - 1.0}]
-    rect metal4 [expr {$xt - 0.3}] [expr {$cy + $size / 2.0 - 0.5}] [expr {$xt + 0.3}] [expr {$top + 1.6}]
-    via via3 $xt [expr {$top + 1.4}]
-    via via2 $xt [expr {$top + 1.4}]
-    rect metal3 [expr {$xt - 0.35}] [expr {$top + 1.15}] [expr {$xt + 0.35}] [expr {$top + 1.65}]
-    stub $chan $topnet $xt [expr {$top + 1.4}]
-}
-
-# Draw a tap strip and tie it to its track from the left end
-proc tap {kind x1 x2 y chan net} {
-    box [um $x1] [um $y] [um $x2] [um [expr {$y + 0.17}]]
-    if {$kind eq "p"} {
-        sky130::subconn_draw
-    } else {
-        paint nsc
-        box grow e 0.08um
-        box grow w 0.08um
-        paint li
-        box grow e 0.04um
-        box grow w 0.04um
-        paint nsd
-    }
-    box [um $x1] [um $y] [um $x2] [um [expr {$y + 0.17}]]
-    sky130::mcon_draw
-    set vx [expr {$x1 + 0.5}]
-    via via1 $vx [expr {$y + 0.085}]
-    stub $chan $net $vx [expr {$y + 0.085}]
 }
 
 # Row R: resistor strings and Miller zero resistors under the capacitors
@@ -223,52 +98,21 @@ tap n -1.0 89.5 [expr {$top + 0.9}] P VDD
 rect nwell -1.6 [expr {$top - 6.6}] 90.1 [expr {$top + 1.6}]
 
 # Metal4 trunks that join a net's tracks across channels
-array set trunk_x {
+trunks {R Na Nb1 Nb2 P} {
     VSS -1.0 OUTP 3.5 X1 5.0 D1 14.0 INP 15.5 TAIL 21.0
     CMS 27.0 INN 33.0 D2 35.0 ETAIL 41.0 E1 42.0 VCASN 44.5
     E2 50.0 CMC 52.0 CMD 55.5 X2 60.0 OUTN 63.0 NREF 70.0
 }
-foreach net [array names trunk_x] {
-    set x $trunk_x($net)
-    set ys {}
-    foreach chan {R Na Nb1 Nb2 P} {
-        if {[lsearch -exact $channel_nets($chan) $net] < 0} continue
-        set ty [track_y $chan $net]
-        lappend ys $ty
-        lappend reach($chan,$net) $x
-        via via3 $x $ty
-    }
-    set ys [lsort -real $ys]
-    rect metal4 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
-}
-
-# Metal3 tracks, each from its leftmost to its rightmost landing
-foreach key [array names reach] {
-    lassign [split $key ,] chan net
-    set xs [lsort -real $reach($key)]
-    set ty [track_y $chan $net]
-    rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$ty - 0.2}] [expr {[lindex $xs end] + 0.3}] [expr {$ty + 0.2}]
-}
+tracks
 
 # Label the ports and the sense node on their tracks
 set index 0
 foreach {net chan} {VDD P VSS R INP Nb1 INN Nb1 OUTP R OUTN R VCM Nb2 IREF P} {
-    set xs [lsort -real $reach($chan,$net)]
-    set x [lindex $xs 0]
-    set ty [track_y $chan $net]
-    box [um [expr {$x - 0.2}]] [um [expr {$ty - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$ty + 0.2}]]
-    label $net c metal3
-    port make [incr index]
+    track_label $net $chan [incr index]
 }
-set x [lindex [lsort -real $reach(R,CMS)] 0]
-set ty [track_y R CMS]
-box [um [expr {$x - 0.2}]] [um [expr {$ty - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$ty + 0.2}]]
-label CMS c metal3
+track_label CMS R 0
 
-# Write the layout
-select top cell
-lassign [box values] x1 y1 x2 y2
-puts [format "ota: %.2f um by %.2f um" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
-file mkdir [file dirname $out]
-gds write $out
+# Check the matched groups, then write the layout
+check_centroids "input pair" A_* B_*
+write_cell ota $out
 quit -noprompt
