@@ -1,10 +1,12 @@
-Mysplin conversions in both end segments of map 8/28/56
+Mysplin conversions with the largest legal steps of DAC L
 
-* The 8-unit end segments put the buffers at 0.6 V and 1.2 V. The first
-* conversion moves DAC L by 20 units from B2 to B1 and DAC H by 24 units to B1;
-* the second moves DAC L by 28 units to B3. The post reads both buses' settling.
+* Map 8/48/56 puts the first conversion in segment 0, so DAC L falls 40 units
+* from B2 to B1 for the second coarse trial and DAC H falls 24 units to B1. The
+* map then changes to 8/16/56, and the second conversion, in segment 3, raises
+* DAC L 40 units from B2 to B3. The 8-unit end segments put the buffers at
+* 0.6 V and 1.2 V. The post reads both buses' settling and strobe error.
 .param trim=32 tclock=0.5u cycles=1e6 tclock2=3 tramp=1u rampstart=1 tdown=1 tup=2 tramp2=1u
-.param map1=8 map2=28 map3=56 map1b=8 map2b=28 map3b=56 mapchange=1
+.param map1=8 map2=48 map3=56 map1b=8 map2b=16 map3b=56 mapchange=17u
 .param x1=-0.7031 x2=0.6969 x3=0.6969 x4=0.6969 x5=0.6969 x6=0.6969 x7=0.6969 x8=0.6969
 .include $ROOT/spice/mysplin.sp
 .include $ROOT/spice/core.sp

@@ -1,19 +1,23 @@
 """Settling of the VREFL and VREFH buses in each trial of a conversion
 
-Actions change on rising CLK edges and the comparator strobes on every falling
-edge. Clock 4's rising edge is the sampling instant (the array tops open). The
-trials start at these edges:
+Actions change on rising CLK edges and the comparator strobes on falling edges.
+Clock 4's rising edge is the sampling instant (the array tops open). Each trial
+starts at the edge that sets it, is decided at its strobe, and holds both buses
+until the rising edge that sets the next trial:
 
-    coarse 1   falling edge of clock 4: the P array joins the VREFL bus
-    coarse 2   rising edge of clock 6: DAC L to B1 or B3
-    fine 1     rising edge of clock 8: segment ends and the first fine trial
-    fine 2..5  rising edges of clocks 10 to 13
+    trial      start               strobe              held until
+    coarse 1   clock 4 falling     clock 5 falling     clock 6 rising
+    coarse 2   clock 6 rising      clock 7 falling     clock 8 rising
+    fine 1     clock 8 rising      clock 9 falling     clock 10 rising
+    fine k     clock 8+k rising    clock 8+k falling   clock 9+k rising (k = 2 to 5)
 
-Each trial is judged over the half clock that follows its start: a bus has
-settled when it stays within TOLERANCE of its level just before the next CLK
-edge. The figure is the longest such time over both buses and every trial of
-the conversion; a bus still moving at that edge counts nearly the whole half
-clock.
+A bus's final level in a trial is its level just before the end of the hold.
+The settling time runs from the trial's start until the bus stays within
+TOLERANCE of that level up to the strobe, with no shorter window, and the
+strobe error is the bus's distance from that level at the strobe. The strobe
+itself kicks the buses by a few mV, which is over well before the hold ends
+and does not count. A bus still away at its strobe counts the whole time to
+the strobe.
 """
 
 import numpy as np
@@ -21,7 +25,7 @@ import numpy as np
 from mysplin.codes import crossings
 
 TOLERANCE = 0.5e-3
-BEFORE_EDGE = 2e-9        # the level is read this long before the next edge
+BEFORE_EDGE = 2e-9        # the final level is read this long before the hold ends
 SAMPLE_TO_EDGE = 0.1e-6   # the tops open this long after clock 4's rising edge at most
 EDGE_GRID = 20e-9         # a sampled wave may put the edge just after the instant
 BUSES = (("L", "v(xdut.xcore.vrefl)"), ("H", "v(xdut.xcore.vrefh)"))
@@ -29,7 +33,7 @@ NEEDED = ["time", "v(clk)", "v(xdut.xcore.rst)"] + [name for _, name in BUSES]
 
 
 def trial_windows(rising, falling, sample):
-    """(name, start, end) of each trial of the conversion sampled at sample"""
+    """(name, start, strobe, hold end) of each trial of the conversion sampled at sample"""
     before = np.flatnonzero(rising <= sample + EDGE_GRID)
     if len(before) == 0 or sample - rising[before[-1]] > SAMPLE_TO_EDGE:
         raise ValueError(f"sampling instant {sample:.4e} s follows no rising CLK edge")
@@ -42,41 +46,42 @@ def trial_windows(rising, falling, sample):
         return rising[index]
 
     def fall(clock):
-        later = falling[falling > rise(clock)]
+        later = falling[(falling > rise(clock)) & (falling < rise(clock + 1))]
         if len(later) == 0:
             raise ValueError(f"conversion sampled at {sample:.4e} s has no falling edge of clock {clock}")
         return later[0]
 
-    def next_edge(start):
-        later = np.concatenate([rising[rising > start], falling[falling > start]])
-        if len(later) == 0:
-            raise ValueError(f"no CLK edge follows the trial at {start:.4e} s")
-        return later.min()
-
-    starts = [("coarse 1", fall(4)), ("coarse 2", rise(6)), ("fine 1", rise(8))]
-    starts += [(f"fine {clock - 8}", rise(clock)) for clock in range(10, 14)]
-    return [(name, start, next_edge(start)) for name, start in starts]
+    trials = [("coarse 1", fall(4), fall(5), rise(6)),
+              ("coarse 2", rise(6), fall(7), rise(8)),
+              ("fine 1", rise(8), fall(9), rise(10))]
+    trials += [(f"fine {clock - 8}", rise(clock), fall(clock), rise(clock + 1)) for clock in range(10, 14)]
+    return trials
 
 
-def settle_time(time, values, start, edge, tolerance=TOLERANCE):
-    """Time from start until values stay within tolerance of their level just before edge"""
-    end = edge - BEFORE_EDGE
-    final = float(np.interp(end, time, values))
-    inside = (time >= start) & (time <= end)
+def trial_settling(time, values, start, strobe, end, tolerance=TOLERANCE):
+    """(settling time from start, error at strobe) against the level just before end"""
+    final_time = end - BEFORE_EDGE
+    if not start < strobe < final_time:
+        raise ValueError(f"trial at {start:.4e} s has its strobe outside its hold")
+    if time[0] > start or time[-1] < final_time:
+        raise ValueError(f"no samples between {start:.4e} s and {final_time:.4e} s")
+    inside = (time >= start) & (time < strobe)
     if np.count_nonzero(inside) < 2:
-        raise ValueError(f"no samples between {start:.4e} s and {end:.4e} s")
-    window_time = time[inside]
-    away = np.abs(values[inside] - final) > tolerance
+        raise ValueError(f"no samples between {start:.4e} s and {strobe:.4e} s")
+    final = float(np.interp(final_time, time, values))
+    error = float(np.interp(strobe, time, values)) - final
+    window_time = np.append(time[inside], strobe)
+    away = np.abs(np.append(values[inside], final + error) - final) > tolerance
     if not away.any():
-        return 0.0
+        return 0.0, error
     last = np.flatnonzero(away)[-1]
     if last + 1 >= len(window_time):
-        return end - start
-    return window_time[last + 1] - start
+        return strobe - start, error
+    return window_time[last + 1] - start, error
 
 
 def conversion_settling(columns, supply):
-    """For each conversion: (worst settle time, [(trial, bus, settle time), ...])"""
+    """For each conversion: (worst settling time, worst strobe error, [(trial, bus, time, error), ...])"""
     for name in NEEDED:
         if name not in columns:
             raise ValueError(f"waveform has no {name}")
@@ -87,8 +92,11 @@ def conversion_settling(columns, supply):
     results = []
     for sample in samples:
         rows = []
-        for trial, start, edge in trial_windows(rising, falling, sample):
+        for trial, start, strobe, end in trial_windows(rising, falling, sample):
             for bus, name in BUSES:
-                rows.append((trial, bus, settle_time(time, columns[name], start, edge)))
-        results.append((max(row[2] for row in rows), rows))
+                seconds, error = trial_settling(time, columns[name], start, strobe, end)
+                rows.append((trial, bus, seconds, error))
+        worst_time = max(row[2] for row in rows)
+        worst_error = max((row[3] for row in rows), key=abs)
+        results.append((worst_time, worst_error, rows))
     return results

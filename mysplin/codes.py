@@ -141,10 +141,12 @@ def main(argv):
     if bus and len(settling) != len(results):
         print(f"codes: {len(settling)} sampling instants for {len(results)} conversions", file=sys.stderr)
         return 2
-    for worst, rows in settling:
-        trials = ", ".join(f"{trial} {name} {seconds * 1e9:.0f}" for trial, name, seconds in rows)
-        print(f"bus settling to 0.5 mV in ns: {trials}")
-        print(f"bus_settle_ns = {worst * 1e9:.1f}")
+    for worst_time, worst_error, rows in settling:
+        trials = ", ".join(f"{trial} {name} {seconds * 1e9:.0f} ns {error * 1e3:+.3f} mV"
+                           for trial, name, seconds, error in rows)
+        print(f"bus settling to 0.5 mV and error at the strobe: {trials}")
+        print(f"bus_settle_ns = {worst_time * 1e9:.1f}")
+        print(f"bus_strobe_error_mv = {worst_error * 1e3:.4f}")
     return 0
 
 

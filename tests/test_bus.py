@@ -37,16 +37,40 @@ def expected_settle(amplitude, tau):
 
 
 def by_trial(rows):
-    return {(trial, name): seconds for trial, name, seconds in rows}
+    return {(trial, name): seconds for trial, name, seconds, _ in rows}
+
+
+def errors(rows):
+    return {(trial, name): error for trial, name, _, error in rows}
 
 
 def test_step_on_coarse_2_settles_at_its_known_time():
     columns = clocked_wave()
     add_step(columns, "v(xdut.xcore.vrefl)", 8.5e-6, -0.3, 40e-9)   # clock 6 rising
-    [(worst, rows)] = bus.conversion_settling(columns, SUPPLY)
+    [(worst, error, rows)] = bus.conversion_settling(columns, SUPPLY)
     assert worst == pytest.approx(expected_settle(0.3, 40e-9), abs=2e-9)
     assert by_trial(rows)[("coarse 2", "L")] == worst
     assert by_trial(rows)[("coarse 2", "H")] == 0.0
+    assert abs(error) < 1e-9
+
+
+def test_a_slow_step_is_not_cut_at_the_next_edge():
+    columns = clocked_wave()
+    add_step(columns, "v(xdut.xcore.vrefl)", 8.5e-6, 0.5, 120e-9)   # coarse 2, 830 ns to settle
+    worst, _, rows = bus.conversion_settling(columns, SUPPLY)[0]
+    assert worst == pytest.approx(expected_settle(0.5, 120e-9), abs=2e-9)
+    assert worst > 0.8e-6
+
+
+def test_error_at_the_strobe_has_its_sign_and_size():
+    for amplitude in (0.5, -0.5):
+        columns = clocked_wave()
+        add_step(columns, "v(xdut.xcore.vrefl)", 8.5e-6, amplitude, 250e-9)   # coarse 2, strobe 1.5 us later
+        _, error, rows = bus.conversion_settling(columns, SUPPLY)[0]
+        remaining = amplitude * (math.exp(-1.5e-6 / 250e-9) - math.exp(-(2e-6 - bus.BEFORE_EDGE) / 250e-9))
+        assert errors(rows)[("coarse 2", "L")] == pytest.approx(-remaining, rel=1e-2)
+        assert error == errors(rows)[("coarse 2", "L")]
+        assert 1.0e-3 < abs(error) < 1.2e-3
 
 
 def test_worst_bus_is_picked_in_both_orders():
@@ -54,40 +78,76 @@ def test_worst_bus_is_picked_in_both_orders():
         columns = clocked_wave()
         add_step(columns, "v(xdut.xcore.vrefl)", 8.5e-6, low, 40e-9)     # coarse 2
         add_step(columns, "v(xdut.xcore.vrefh)", 13.5e-6, high, 40e-9)   # fine 3, clock 11 rising
-        [(worst, rows)] = bus.conversion_settling(columns, SUPPLY)
+        [(worst, _, rows)] = bus.conversion_settling(columns, SUPPLY)
         assert worst == pytest.approx(expected_settle(max(low, high), 40e-9), abs=2e-9)
         table = by_trial(rows)
         assert table[("coarse 2", "L")] == pytest.approx(expected_settle(low, 40e-9), abs=2e-9)
         assert table[("fine 3", "H")] == pytest.approx(expected_settle(high, 40e-9), abs=2e-9)
 
 
+def test_worst_strobe_error_is_picked_in_both_orders():
+    def left(amplitude):
+        return -amplitude * (math.exp(-1.5e-6 / 300e-9) - math.exp(-(2e-6 - bus.BEFORE_EDGE) / 300e-9))
+
+    for low, high in ((0.3, -0.6), (-0.6, 0.3)):
+        columns = clocked_wave()
+        add_step(columns, "v(xdut.xcore.vrefl)", 8.5e-6, low, 300e-9)    # coarse 2, strobe 1.5 us later
+        add_step(columns, "v(xdut.xcore.vrefh)", 10.5e-6, high, 300e-9)  # fine 1, strobe 1.5 us later
+        _, error, rows = bus.conversion_settling(columns, SUPPLY)[0]
+        table = errors(rows)
+        assert table[("coarse 2", "L")] == pytest.approx(left(low), rel=1e-2)
+        assert table[("fine 1", "H")] == pytest.approx(left(high), rel=1e-2)
+        assert error == pytest.approx(left(-0.6), rel=1e-2)
+
+
 def test_first_coarse_trial_starts_at_the_falling_edge_of_clock_4():
     columns = clocked_wave()
     add_step(columns, "v(xdut.xcore.vrefl)", 7.0e-6, 0.05, 30e-9)
-    table = by_trial(bus.conversion_settling(columns, SUPPLY)[0][1])
+    table = by_trial(bus.conversion_settling(columns, SUPPLY)[0][2])
     assert table[("coarse 1", "L")] == pytest.approx(expected_settle(0.05, 30e-9), abs=2e-9)
 
 
-def test_a_step_on_an_edge_that_sets_no_trial_is_not_counted():
+def test_fine_trials_are_judged_at_their_own_strobe():
     columns = clocked_wave()
-    add_step(columns, "v(xdut.xcore.vrefl)", 9.0e-6, 0.3, 40e-9)   # clock 6 falling
-    worst, _ = bus.conversion_settling(columns, SUPPLY)[0]
+    add_step(columns, "v(xdut.xcore.vrefh)", 12.5e-6, 0.3, 200e-9)   # fine 2, clock 10 rising, strobe 0.5 us later
+    _, error, rows = bus.conversion_settling(columns, SUPPLY)[0]
+    remaining = 0.3 * (math.exp(-0.5e-6 / 200e-9) - math.exp(-(1e-6 - bus.BEFORE_EDGE) / 200e-9))
+    assert errors(rows)[("fine 2", "H")] == pytest.approx(-remaining, rel=1e-2)
+    assert error == errors(rows)[("fine 2", "H")]
+
+
+def test_a_step_after_the_last_hold_is_not_counted():
+    columns = clocked_wave()
+    add_step(columns, "v(xdut.xcore.vrefl)", 17.0e-6, 0.3, 40e-9)   # clock 14 falling
+    worst, error, _ = bus.conversion_settling(columns, SUPPLY)[0]
     assert worst == 0.0
+    assert error == 0.0
 
 
-def test_a_bus_still_moving_at_the_next_edge_counts_the_half_clock():
+def test_a_bus_still_away_at_its_strobe_counts_the_time_to_the_strobe():
     columns = clocked_wave()
-    add_step(columns, "v(xdut.xcore.vrefh)", 10.5e-6, 0.3, 200e-9)   # fine 1, clock 8 rising
-    worst, rows = bus.conversion_settling(columns, SUPPLY)[0]
-    assert 0.49e-6 < worst <= 0.5e-6 - bus.BEFORE_EDGE
+    add_step(columns, "v(xdut.xcore.vrefh)", 10.5e-6, 0.3, 600e-9)   # fine 1, strobe 1.5 us later
+    worst, error, rows = bus.conversion_settling(columns, SUPPLY)[0]
+    assert worst == pytest.approx(1.5e-6, abs=1e-9)
     assert by_trial(rows)[("fine 1", "H")] == worst
+    assert error < -10e-3
+
+
+def test_a_kick_after_the_strobe_is_not_counted():
+    columns = clocked_wave()
+    add_step(columns, "v(xdut.xcore.vrefh)", 12.5e-6, 0.1, 40e-9)     # fine 2, clock 10 rising
+    kick = columns["time"] >= 13.0e-6 + 1e-9                            # its strobe, clock 10 falling
+    columns["v(xdut.xcore.vrefh)"][kick] -= 2e-3 * np.exp(-(columns["time"][kick] - 13.0e-6) / 20e-9)
+    worst, error, rows = bus.conversion_settling(columns, SUPPLY)[0]
+    assert worst == pytest.approx(expected_settle(0.1, 40e-9), abs=2e-9)
+    assert abs(error) < 1e-6
 
 
 def test_one_result_per_conversion():
     columns = clocked_wave(duration=36e-6, conversions=2)
     add_step(columns, "v(xdut.xcore.vrefh)", 18.5e-6 + 8e-6, 0.1, 20e-9)   # second conversion, fine 1
     results = bus.conversion_settling(columns, SUPPLY)
-    assert [round(worst * 1e9) for worst, _ in results] == [0, round(expected_settle(0.1, 20e-9) * 1e9)]
+    assert [round(worst * 1e9) for worst, _, _ in results] == [0, round(expected_settle(0.1, 20e-9) * 1e9)]
 
 
 def test_missing_vector_or_short_wave_fails():
@@ -95,8 +155,8 @@ def test_missing_vector_or_short_wave_fails():
     del columns["v(clk)"]
     with pytest.raises(ValueError, match="v\\(clk\\)"):
         bus.conversion_settling(columns, SUPPLY)
-    short = clocked_wave(duration=14e-6)
-    with pytest.raises(ValueError, match="clock 1[0-3]"):
+    short = clocked_wave(duration=15e-6)
+    with pytest.raises(ValueError, match="clock 1[0-4]"):
         bus.conversion_settling(short, SUPPLY)
 
 
@@ -117,9 +177,13 @@ def test_codes_main_prints_the_bus_figure_and_fails_without_the_buses(tmp_path, 
     names = ["time"] + [name for name in columns if name != "time"]
     write(names)
     assert codes.main(["codes", str(path), "--bus"]) == 0
-    printed = [line for line in capsys.readouterr().out.splitlines() if line.startswith("bus_settle_ns")]
+    out = capsys.readouterr().out.splitlines()
+    printed = [line for line in out if line.startswith("bus_settle_ns")]
     assert len(printed) == 1
     assert float(printed[0].split("=")[1]) == pytest.approx(expected_settle(0.3, 40e-9) * 1e9, abs=15)
+    printed = [line for line in out if line.startswith("bus_strobe_error_mv")]
+    assert len(printed) == 1
+    assert abs(float(printed[0].split("=")[1])) < 0.01
     write([name for name in names if name != "v(xdut.xcore.vrefh)"])
     assert codes.main(["codes", str(path), "--bus"]) == 2
     assert codes.main(["codes", str(path)]) == 0
