@@ -217,3 +217,58 @@ proc write_cell {name out} {
     file mkdir [file dirname $out]
     gds write $out
 }
+
+# Place a MIM capacitor as the mirror image of one that mim places at the same centre
+proc mim_mirrored {name size cx top chan topnet botnet} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $size l $size]
+    set cy [expr {$top - $size / 2.0 - 0.2}]
+    box 0 0 0 0
+    getcell $cell h child 0 0 parent [um $cx] [um $cy]
+    identify $name
+    placed $name $cx $cy
+
+    # Bring the bottom plate up through a metal3 tab
+    set xb [expr {$cx + $size / 2.0}]
+    rect metal3 [expr {$xb - 0.2}] [expr {$top - 0.1}] [expr {$xb + 0.2}] [expr {$top + 0.8}]
+    via via2 $xb [expr {$top + 0.6}]
+    stub $chan $botnet $xb [expr {$top + 0.6}]
+
+    # Bring the top plate up through a metal4 tab
+    set xt [expr {$cx + 1.0}]
+    rect metal4 [expr {$xt - 0.3}] [expr {$cy + $size / 2.0 - 0.5}] [expr {$xt + 0.3}] [expr {$top + 1.6}]
+    via via3 $xt [expr {$top + 1.4}]
+    via via2 $xt [expr {$top + 1.4}]
+    rect metal3 [expr {$xt - 0.35}] [expr {$top + 1.15}] [expr {$xt + 0.35}] [expr {$top + 1.65}]
+    stub $chan $topnet $xt [expr {$top + 1.4}]
+}
+
+# Stop unless two groups are mirror images about the vertical line x = axis within 1 nm
+proc check_mirror {set_name axis left right} {
+    global placement
+    set left_names [lsort [array names placement $left]]
+    set right_names [lsort [array names placement $right]]
+    if {[llength $left_names] == 0 || [llength $left_names] != [llength $right_names]} {
+        set message [format "mirror check failed: %s has %d devices in %s and %d in %s" \
+            $set_name [llength $left_names] $left [llength $right_names] $right]
+        puts $message
+        error $message
+    }
+    foreach name $left_names {
+        lassign $placement($name) x y
+        set image {}
+        foreach other $right_names {
+            lassign $placement($other) ox oy
+            if {abs($ox + $x - 2.0 * $axis) <= 0.001 && abs($oy - $y) <= 0.001} {
+                set image $other
+                break
+            }
+        }
+        if {$image eq ""} {
+            set message [format "mirror check failed: %s device %s at (%.3f, %.3f) um has no image in %s about x = %.3f um" \
+                $set_name $name $x $y $right $axis]
+            puts $message
+            error $message
+        }
+    }
+    puts [format "mirror of %s: %s and %s about x = %.3f um" $set_name $left $right $axis]
+}
