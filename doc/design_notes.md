@@ -112,7 +112,7 @@ Attempt 1's loop figures are from plain ngspice runs of the signoff decks with `
 
 ## Ota layout
 
-The ota core is drawn by `layout/ota.tcl` from the kit's own Magic device generators, in rows with a channel of metal3 tracks above each row and metal4 trunks between channels. The input pair is four 4/2 units a side in a common centroid over two rows, with dummies at both ends. It measures 93.72 um by 110.56 um (10394 um^2), mostly routing channels.
+The ota core is drawn by `layout/ota.tcl` from the kit's own Magic device generators, in rows with a channel of metal3 tracks above each row and metal4 trunks between channels. The two sides of the differential path are mirror images about one vertical axis. The input pair is four 4/2 units a side in a common centroid over two rows, with dummies at both ends, and the first-stage loads share one common centroid with the CMFB diodes. It measures 105.40 um by 110.56 um (11674 um^2), mostly routing channels.
 
 **Metal3 below minimum area at the capacitor top-plate vias.** Symptom: 12 met3.6 errors in Magic and 4 m3.6 in KLayout. Cause: the stacked via2 and via3 pad was only 0.14 um^2. Fix: a 0.7 um by 0.5 um metal3 pad at each stack.
 
@@ -122,9 +122,43 @@ The ota core is drawn by `layout/ota.tcl` from the kit's own Magic device genera
 
 **Ota gain with the driver's network as load.** The `ota_gain` row holds the ota loaded by its own sense strings (75.8 dB worst, at ff_hot, extracted). Loaded by the 100 kOhm gain network as in the driver, the gain at ff_hot is 67.1 dB extracted and 68.1 dB on the schematic, below the plan's 70 dB, and the driver's loop gain at DC is 65.1 dB there. The driver's rows are met with it.
 
-**Extracted PSRR lower than the schematic's.** The worst of 20 samples at ss_cold is 61.3 dB at 100 kHz and 42.4 dB at 1 MHz extracted, against 66.6 dB and 47.7 dB on the schematic. Removing all 292 wiring capacitors from the worst samples raises PSRR by only 0.4 dB to 0.8 dB, so the difference is mostly another mismatch draw, because the extracted netlist has one instance a finger.
+**Extracted PSRR lower than the schematic's.** On the first drawn layout, the worst of 20 samples at ss_cold is 61.3 dB at 100 kHz and 42.4 dB at 1 MHz extracted, against 66.6 dB and 47.7 dB on the schematic. Removing all 292 wiring capacitors from the worst samples raises PSRR by only 0.4 dB to 0.8 dB, so the difference is mostly another mismatch draw, because the extracted netlist has one instance a finger.
 
 **Planted Miller fault no longer caught.** Symptom: with the ota's layout key, a schematic patch that moved CC1 to the wrong output left `ota_pm_diff` at 72.9 degrees. Cause: the converter benches simulate the extracted ota, so a schematic change no longer reaches them. Fix: the circuit fault is now a slip in the hand-written driver level (feedback taken from the opposite outputs), aimed at `ota_settling`. The same run showed that the settling bench passed a latched driver (284 ns), because it measured settling to whatever level the output reached. The bench now also requires the final level within 20 mV of the inverted input, and prints that error.
+
+### Matched loads and mirrored sides
+
+The first drawn ota matched only its input pair, and only by unit counts: a pair drawn D A A B B D in both rows kept its widths, so it passed DRC and LVS with its two centroids 12.4 um apart. ML1 and ML2 were mirror images 39 um apart with CMC fed from one end, and CMS coupled more to OUTN than to OUTP because the OUTN track ran next to it. The layout now differs as follows:
+
+- ML1, ML2, MED1 and MED2 are split into equal 6/4 units, placed ML1 ML2 ML2 ML1 MED2 MED1 MED1 MED2 ML1 ML2 ML2 ML1 in one row, so all four groups share one centroid. MED1, which makes CMC, sits on the axis, and the CMC trunk meets the row 0.3 um left of the axis to stay clear of a gate via.
+- CS1 and CS2 sit between the Miller capacitors, mirrored about the axis (the kit cell is flipped by `mim_mirrored`), and the metal3 tracks of the capacitor row run OUTP, CMS, OUTN.
+- MO1 and MO2, MS1 and MS2, MC1 and MC2, CC1 and CC2, and the sense, zero and CMFB degeneration resistors are mirror pairs about the axis. The tail source and the input pair are centred on it.
+- Before it writes the GDS, the script checks every common-centroid group with `check_centroids` and every mirrored pair with `check_mirror`. If you move a device of a matched group, the build stops with "centroid check failed:" or "mirror check failed:".
+
+Two planted faults guard the layout. `ota_pair_centroid_slip` draws both pair rows D A A B B D, and `make layout` refuses it (with the centroid check removed, the same layout passes DRC and LVS). `ota_cascode_source_crossed` takes the source of MC2 to the D1 track, which keeps every centroid and mirror, and LVS catches it.
+
+| Extracted figure | First layout | Matched layout |
+|---|---|---|
+| Size | 93.72 um by 110.56 um (10394 um^2) | 105.40 um by 110.56 um (11674 um^2) |
+| Wiring capacitance CMS to OUTP | 5.97 fF | 5.59 fF |
+| Wiring capacitance CMS to OUTN | 9.54 fF | 5.60 fF |
+
+The coupling comes from `build/extracted/ota.spice` after `signoff extract signoff/ota.toml ota`. The row of twelve separate load units is wider than the two multi-finger loads were, so the cell grew by 12 %.
+
+Every row below was run on the extracted ota of the matched layout. `ota_gain` comes from `signoff run signoff/ota.toml`, which also passes DRC, LVS and both faults. The others come from `signoff sim signoff/mysplin.toml ota_loop ota_step --corner tt,ss_cold,ff_hot` and `signoff sim signoff/mysplin.toml ota_psrr --corner tt,ss_cold,ff_hot --samples 20 -j 2`, where PSRR is the worst of the 20 samples. The same commands on the first layout (commit 45db7e5) gave the figures in parentheses.
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `ota_gain` (dB) | 83.2 (83.2) | 84.7 (84.7) | 75.8 (75.8) |
+| `ota_pm_diff` (degrees) | 72.7 (72.9) | 78.5 (78.7) | 68.9 (69.2) |
+| `ota_pm_cm` (degrees) | 69.2 (69.5) | 76.6 (76.9) | 63.4 (63.7) |
+| `ota_settling` (ns) | 454.5 (454.2) | 651.2 (650.3) | 329.2 (329.3) |
+| `ota_psrr` at 100 kHz (dB) | 70.9 (66.6) | 65.3 (61.3) | 75.9 (71.3) |
+| `ota_psrr_1meg` (dB) | 51.5 (46.7) | 46.8 (42.4) | 56.0 (51.0) |
+
+Every row is met except the stretch row `ota_psrr_1meg` at ss_cold. PSRR rose by about 4 dB at every corner. Part of that rise can be another mismatch draw, because the extracted device list changed with the layout.
+
+**VCASN shorted to VSS in the first matched draft.** Symptom: LVS found one net fewer in the layout, with VCASN joined to VSS, and `ota_gain` read -70 dB. Cause: once the rows were centred on the axis, the tap strip of the second pair row began only 1.26 um left of MC1, so the tap's VSS stub fell 0.16 um (centre to centre) from the gate stub of MC1 and the two metal2 stubs merged. Fix: that tap strip starts 3 um left of MC1 and the sink row's strip 2 um left of MNR, which leaves at least 0.9 um between a tap stub and a gate stub.
 
 ## Benches
 
