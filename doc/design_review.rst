@@ -235,3 +235,38 @@ from the same review of the controller's benches and the model.
      - Serious
      - Buffer input and thermometer unit sized together (L4).
      - As L4.
+   * - N8
+     - The ota's planted layout fault was caught only because a swapped unit
+       changed the device widths. A pair drawn D A A B B D in both rows keeps
+       its widths and passes DRC and LVS with its centroids 12.4 um apart. The
+       first-stage loads were mirror images 39 um apart fed from one end, and
+       CMS coupled 9.5 fF to OUTN against 6.0 fF to OUTP.
+     - Moderate
+     - Loads and CMFB diodes in one common centroid fed at the axis, sense
+       capacitors mirrored between the Miller capacitors with the tracks in
+       the order OUTP, CMS, OUTN (5.59 fF and 5.60 fF extracted). The layout
+       script checks every common-centroid group and mirrored pair and stops
+       on a difference.
+     - ``make layout``; the planted faults ``ota_pair_centroid_slip`` (the
+       centroid check) and ``ota_cascode_source_crossed`` (LVS) in
+       ``signoff/ota.toml``; the ota rows on the extracted layout.
+   * - N12
+     - The bus-settling figure was cut off by its half-clock window (480 ns to
+       498 ns), while the buses took 0.55 us to 0.82 us after the steps of
+       ``convert``, and no bench converted the largest legal step, 40 units of
+       DAC L (maps 8/48/56 and 8/16/56).
+     - Serious
+     - Settling read from each trial's start to its strobe against the bus
+       level at the end of the trial's hold, with no shorter window, and the
+       error at each strobe held by an own row. ``convert`` now takes the
+       40-unit steps of DAC L in both directions at every corner.
+     - Own rows ``refbuf_settling`` and ``refbuf_strobe_error`` from
+       ``convert``, with tests in ``tests/test_bus.py``.
+   * - W6
+     - The settling bench compared each bus with its own level 2 ns before the
+       next edge, so a slow tail still 1.1 mV off at its strobe read as
+       settled.
+     - Serious
+     - As N12: the reference level is the bus at the end of the hold, half a
+       clock after the strobe, and the strobe error is a row of its own.
+     - As N12.
