@@ -110,6 +110,8 @@ The third attempt meets both budgets at every corner (sigma(L - H) 0.666 mV to 0
 
 Attempt 1's loop figures are from plain ngspice runs of the signoff decks with `ngbehavior=hsa`, the others from `signoff sim`. Probes of buffer L in the committed design's run showed why the DAC steps are slow: the DAC top falls within 20 ns, the pair's gate-source capacitance (56/7 devices) drags the tail and the bus down 85 mV at once, the bus then overshoots, the left fold node collapses from 1.39 V to 0.40 V for about 100 ns while the mirror starves, and only then does the output slew and settle; the tail node reaches its final level within 12 mV only about 400 ns after the step. Attempts 4 and 5 show that bus capacitance does not shorten this. None meets the row, and attempts 1 and 3 lose the phase margin row. By the estimate of slewing and decay above, a 0.3 V step to 0.5 mV in 400 ns at ss_cold needs about twice the slew rate and loop bandwidth, that is, about twice the current at that corner's 0.55 times current, against the 20 uA budget. The row stays in `signoff/pending` with the committed design's figure.
 
+**Settling figure cut off by its window.** Symptom: `refbuf_settling` printed 480 ns to 498 ns at every corner, just under the half clock, while scratch step runs took 0.55 us to 0.82 us. Cause: each trial was judged only over the half clock after its start, against the bus level 2 ns before the next edge, so a bus still moving read as the window's length and a slow tail as settled. Fix: `mysplin/bus.py` now reads each trial from its start to its strobe, against the bus level just before the rising edge that ends the trial's hold (half a clock after the strobe), and prints the bus error at the strobe as `bus_strobe_error_mv`, held by the own row `refbuf_strobe_error`. The strobe itself kicks the buses by about 1.7 mV (the latch's kickback through the P array), which is over within about 100 ns and is not counted. `convert` now uses maps 8/48/56 and 8/16/56, so DAC L makes the largest legal steps, 40 units down and 40 units up. On the committed buffer (`signoff sim signoff/mysplin.toml convert`, schematic blocks, extracted ota) the 40-unit steps settle in 1139 ns to 1147 ns at ss_cold, 1185 ns to 1205 ns at tt and 1224 ns to 1283 ns at ff_hot, DAC H's 24-unit step in about 1.08 us and the first coarse trial in 624 ns to 641 ns at ss_cold. Every code is right and the worst strobe error is 0.16 mV (ff_hot), because those steps have 1.5 us to their strobes.
+
 ## Ota layout
 
 The ota core is drawn by `layout/ota.tcl` from the kit's own Magic device generators, in rows with a channel of metal3 tracks above each row and metal4 trunks between channels. The two sides of the differential path are mirror images about one vertical axis. The input pair is four 4/2 units a side in a common centroid over two rows, with dummies at both ends, and the first-stage loads share one common centroid with the CMFB diodes. It measures 105.40 um by 110.56 um (11674 um^2), mostly routing channels.
