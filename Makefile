@@ -56,21 +56,24 @@ crossings: all
 	  -j $(JOBS) --out $(BUILD)/crossings_sampled >> $(BUILD)/crossings.txt 2>&1 || status=1; \
 	cat $(BUILD)/crossings.txt; exit $$status
 
-# Draw the ota core. Magic exits 0 even when its script fails, so the log is read.
+# Drawn cells. Magic exits 0 even when its script fails, so the log is read.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+DRAWN := ota thermdac
 
-layout: $(BUILD)/layout/ota.gds
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/ota.gds: layout/ota.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > $(@D)/ota.log 2>&1 || { tail -20 $(@D)/ota.log; exit 1; }
-	@grep '^ota: ' $(@D)/ota.log || { grep -i 'error' $(@D)/ota.log | tail -5; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > $(@D)/$*.log 2>&1 || { tail -20 $(@D)/$*.log; exit 1; }
+	@grep '^$*: ' $(@D)/$*.log || { grep -i -e 'error' -e 'failed' $(@D)/$*.log | tail -5; exit 1; }
 	@test -s $@
 
-# Picture of the ota layout for the documents
-layout-png: $(BUILD)/layout/ota.gds
-	$${PYTHON_EXE:-python3} layout/ota_png.py $< doc/ota_layout.png
+# Pictures of the drawn layouts for the documents
+layout-png: layout
+	@for cell in $(DRAWN); do \
+	  $${PYTHON_EXE:-python3} layout/layout_png.py $(BUILD)/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # Measurement tests
 test:

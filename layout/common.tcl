@@ -217,3 +217,37 @@ proc write_cell {name out} {
     file mkdir [file dirname $out]
     gds write $out
 }
+
+# Centroid of the devices named in a list
+proc centroid_of {names} {
+    global placement
+    if {[llength $names] == 0} { error "centroid_of: empty group" }
+    set sx 0.0
+    set sy 0.0
+    foreach name $names {
+        if {![info exists placement($name)]} { error "centroid_of: $name was never placed" }
+        lassign $placement($name) x y
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+    }
+    set count [llength $names]
+    return [list [expr {$sx / $count}] [expr {$sy / $count}] $count]
+}
+
+# Stop unless every named group of a set shares the first group's centroid within 1 nm
+proc check_named_centroids {set_name groups} {
+    lassign $groups first_label first_names
+    lassign [centroid_of $first_names] x0 y0
+    foreach {label names} $groups {
+        lassign [centroid_of $names] x y count
+        if {abs($x - $x0) > 0.001 || abs($y - $y0) > 0.001} {
+            set message [format "centroid check failed: %s group %s at (%.3f, %.3f) um, group %s at (%.3f, %.3f) um" \
+                $set_name $label $x $y $first_label $x0 $y0]
+            puts $message
+            error $message
+        }
+    }
+    set labels {}
+    foreach {label names} $groups { lappend labels $label }
+    puts [format "centroids of %s: (%.3f, %.3f) um for %s" $set_name $x0 $y0 [join $labels ", "]]
+}

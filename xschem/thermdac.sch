@@ -10,6 +10,7 @@ C {iopin.sym} 0 -340 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 0 -310 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 0 -280 0 0 {name=p3 lab=VREFP}
 C {ipin.sym} 0 -250 0 0 {name=p4 lab=VREFN}
+C {ipin.sym} 0 -220 0 0 {name=p9 lab=GUARD}
 N 40 -110 80 -110 {lab=RST}
 N 220 -110 260 -110 {lab=RSTB}
 N 60 -170 120 -170 {lab=VCM}

@@ -28,6 +28,9 @@ T {VCM} -95 74 0 0 0.15 0.15 {}
 L 7 -120 100 -100 100 {}
 B 5 -122.5 97.5 -117.5 102.5 {name=TOP dir=out}
 T {TOP} -95 94 0 0 0.15 0.15 {}
+L 7 100 100 120 100 {}
+B 5 117.5 97.5 122.5 102.5 {name=GUARD dir=in}
+T {GUARD} 95 94 0 1 0.15 0.15 {}
 L 7 -120 120 -100 120 {}
 B 5 -122.5 117.5 -117.5 122.5 {name=RST dir=in}
 T {RST} -95 114 0 0 0.15 0.15 {}

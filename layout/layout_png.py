@@ -1,4 +1,4 @@
-"""Picture of the ota layout"""
+"""Picture of a drawn layout"""
 
 import sys
 
@@ -36,11 +36,13 @@ def main(gds, png):
         props.dither_pattern = 5
         view.insert_layer(view.end_layers(), props)
     view.zoom_fit()
-    print(f"writing {png}")
-    view.save_image(png, 640, 760)
+    bbox = view.cellview(index).cell.dbbox()
+    height = round(640 * bbox.height() / bbox.width())
+    print(f"writing {png}, 640 by {height} pixels")
+    view.save_image(png, 640, height)
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit("usage: ota_png.py LAYOUT.gds IMAGE.png")
+        sys.exit("usage: layout_png.py LAYOUT.gds IMAGE.png")
     main(sys.argv[1], sys.argv[2])
