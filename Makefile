@@ -67,6 +67,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > $(@D)/$*.log 2>&1 || { tail -20 $(@D)/$*.log; exit 1; }
 	@grep '^$*: ' $(@D)/$*.log || { grep -i -e 'error' -e 'failed' $(@D)/$*.log | tail -5; exit 1; }
+	@grep -e '^centroids of' -e '^extracted devices' $(@D)/$*.log || true
 	@test -s $@
 
 # Pictures of the drawn layouts for the documents

@@ -12,20 +12,21 @@ vota vdd iota 0
 vcmp vdd icmp 0
 
 * Both DACs reset with 32 units on VREFP until 2 us, code 8 from 3 us and code 56
-* from 5 us. Each drives its own buffer, loaded by the P array and the bus wire.
+* from 5 us. Each drives its own buffer, loaded by the P array and the bus wire,
+* whose output guards the DAC.
 vrst rst 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 vrstb rstb 0 pwl(0 0 2u 0 2.001u {vdd})
 vga ga 0 0
 vgb gb 0 pwl(0 0 3u 0 3.001u {vdd} 5u {vdd} 5.001u 0)
 vgc gc 0 pwl(0 {vdd} 5u {vdd} 5.001u 0)
 vgd gd 0 {vdd}
-xdacl vdd 0 vrefp vrefn vcm topl rst rstb
+xdacl vdd 0 vrefp vrefn vcm topl vrefl rst rstb
 + ga ga ga ga ga ga ga ga gb gb gb gb gb gb gb gb
 + gb gb gb gb gb gb gb gb gb gb gb gb gb gb gb gb
 + gc gc gc gc gc gc gc gc gc gc gc gc gc gc gc gc
 + gc gc gc gc gc gc gc gc gd gd gd gd gd gd gd gd
 + thermdac
-xdach vdd 0 vrefp vrefn vcm toph rst rstb
+xdach vdd 0 vrefp vrefn vcm toph vrefh rst rstb
 + ga ga ga ga ga ga ga ga gb gb gb gb gb gb gb gb
 + gb gb gb gb gb gb gb gb gb gb gb gb gb gb gb gb
 + gc gc gc gc gc gc gc gc gc gc gc gc gc gc gc gc
@@ -33,8 +34,6 @@ xdach vdd 0 vrefp vrefn vcm toph rst rstb
 + thermdac
 xbufl vdd 0 topl vrefl irbl refbuf
 xbufh vdd 0 toph vrefh irbh refbuf
-cwtopl topl 0 7f
-cwtoph toph 0 7f
 cbusl vrefl 0 1.75p
 cbush vrefh 0 1.75p
 

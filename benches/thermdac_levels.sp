@@ -1,7 +1,7 @@
 Thermometer DAC levels at codes 32, 8 and 56
 
-* Block run with the low buffer as load: reset with 32 units on VREFP until 2 us,
-* code 8 from 3 us and code 56 from 5 us
+* Block run with the low buffer as load and its output on the guard: reset with
+* 32 units on VREFP until 2 us, code 8 from 3 us and code 56 from 5 us
 vsupply vdd 0 {vdd}
 vrefp vrefp 0 {vrefp}
 vrefn vrefn 0 {vrefn}
@@ -12,7 +12,6 @@ vbufh vdd irbh 0
 vcmp vdd icmp 0
 xbuf vdd 0 top out irbl refbuf
 cbus out 0 1.7p
-cwire top 0 7f
 
 * unit controls: low puts a unit on VREFP
 vrst rst 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
@@ -21,7 +20,7 @@ vga ga 0 0
 vgb gb 0 pwl(0 0 3u 0 3.001u {vdd} 5u {vdd} 5.001u 0)
 vgc gc 0 pwl(0 {vdd} 5u {vdd} 5.001u 0)
 vgd gd 0 {vdd}
-xdac vdd 0 vrefp vrefn vcm top rst rstb
+xdac vdd 0 vrefp vrefn vcm top out rst rstb
 + ga ga ga ga ga ga ga ga gb gb gb gb gb gb gb gb
 + gb gb gb gb gb gb gb gb gb gb gb gb gb gb gb gb
 + gc gc gc gc gc gc gc gc gc gc gc gc gc gc gc gc

@@ -59,10 +59,10 @@ xinv OUT VSS VSS VDD VDD OUTB sky130_fd_sc_hd__inv_1
 xbias VDD VSS IOTA IRBH IRBL ICMP bias
 xdrv VDD VSS VINP VINN VOP VON VCM IOTA driver
 
-* thermometer DACs and reference buffers
-xthl VDD VSS VREFP VREFN VCM TOPL THRST THRSTB
+* thermometer DACs and reference buffers, each DAC guarded by its own buffer output
+xthl VDD VSS VREFP VREFN VCM TOPL VREFL THRST THRSTB
 + UBL0 UBL1 UBL2 UBL3 UBL4 UBL5 UBL6 UBL7 UBL8 UBL9 UBL10 UBL11 UBL12 UBL13 UBL14 UBL15 UBL16 UBL17 UBL18 UBL19 UBL20 UBL21 UBL22 UBL23 UBL24 UBL25 UBL26 UBL27 UBL28 UBL29 UBL30 UBL31 UBL32 UBL33 UBL34 UBL35 UBL36 UBL37 UBL38 UBL39 UBL40 UBL41 UBL42 UBL43 UBL44 UBL45 UBL46 UBL47 UBL48 UBL49 UBL50 UBL51 UBL52 UBL53 UBL54 UBL55 UBL56 UBL57 UBL58 UBL59 UBL60 UBL61 UBL62 UBL63  thermdac
-xthh VDD VSS VREFP VREFN VCM TOPH THRST THRSTB
+xthh VDD VSS VREFP VREFN VCM TOPH VREFH THRST THRSTB
 + UBH0 UBH1 UBH2 UBH3 UBH4 UBH5 UBH6 UBH7 UBH8 UBH9 UBH10 UBH11 UBH12 UBH13 UBH14 UBH15 UBH16 UBH17 UBH18 UBH19 UBH20 UBH21 UBH22 UBH23 UBH24 UBH25 UBH26 UBH27 UBH28 UBH29 UBH30 UBH31 UBH32 UBH33 UBH34 UBH35 UBH36 UBH37 UBH38 UBH39 UBH40 UBH41 UBH42 UBH43 UBH44 UBH45 UBH46 UBH47 UBH48 UBH49 UBH50 UBH51 UBH52 UBH53 UBH54 UBH55 UBH56 UBH57 UBH58 UBH59 UBH60 UBH61 UBH62 UBH63  thermdac
 xrbl VDD VSS TOPL VREFL IRBL refbuf
 xrbh VDD VSS TOPH VREFH IRBH refbuf
@@ -81,8 +81,6 @@ cwbusl VREFL VSS 50f
 cwbush VREFH VSS 50f
 cwtopp TOPP VSS 20f
 cwtopn TOPN VSS 20f
-cwtopl TOPL VSS 7f
-cwtoph TOPH VSS 7f
 cwdrvp VOP VSS 30f
 cwdrvn VON VSS 30f
 

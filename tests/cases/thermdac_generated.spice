@@ -1,8 +1,9 @@
-* Thermdac netlist as written by the former generated schematic, kept as the reference of the redrawn schematic
-.subckt thermdac VDD VSS VREFP VREFN VCM TOP RST RSTB UB0 UB1 UB2 UB3 UB4 UB5 UB6 UB7 UB8 UB9 UB10 UB11 UB12 UB13 UB14 UB15 UB16
+* Thermdac netlist as written by the former generated schematic, kept as the reference of the redrawn schematic.
+* The GUARD port of the drawn layout's dummies was added to it by hand; it connects to no device.
+.subckt thermdac VDD VSS VREFP VREFN VCM TOP GUARD RST RSTB UB0 UB1 UB2 UB3 UB4 UB5 UB6 UB7 UB8 UB9 UB10 UB11 UB12 UB13 UB14 UB15 UB16
 + UB17 UB18 UB19 UB20 UB21 UB22 UB23 UB24 UB25 UB26 UB27 UB28 UB29 UB30 UB31 UB32 UB33 UB34 UB35 UB36 UB37 UB38 UB39 UB40 UB41 UB42 UB43
 + UB44 UB45 UB46 UB47 UB48 UB49 UB50 UB51 UB52 UB53 UB54 UB55 UB56 UB57 UB58 UB59 UB60 UB61 UB62 UB63
-*.PININFO VDD:B VSS:B VREFP:I VREFN:I VCM:I TOP:O RST:I RSTB:I UB0:I UB1:I UB2:I UB3:I UB4:I UB5:I UB6:I UB7:I UB8:I UB9:I UB10:I
+*.PININFO VDD:B VSS:B VREFP:I VREFN:I VCM:I TOP:O GUARD:I RST:I RSTB:I UB0:I UB1:I UB2:I UB3:I UB4:I UB5:I UB6:I UB7:I UB8:I UB9:I UB10:I
 *+ UB11:I UB12:I UB13:I UB14:I UB15:I UB16:I UB17:I UB18:I UB19:I UB20:I UB21:I UB22:I UB23:I UB24:I UB25:I UB26:I UB27:I UB28:I UB29:I
 *+ UB30:I UB31:I UB32:I UB33:I UB34:I UB35:I UB36:I UB37:I UB38:I UB39:I UB40:I UB41:I UB42:I UB43:I UB44:I UB45:I UB46:I UB47:I UB48:I
 *+ UB49:I UB50:I UB51:I UB52:I UB53:I UB54:I UB55:I UB56:I UB57:I UB58:I UB59:I UB60:I UB61:I UB62:I UB63:I
