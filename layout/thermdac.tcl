@@ -26,8 +26,9 @@ set unit_map {
     41 21 23 25 27 29 31 59
     43 45 47 49 51 53 55 57
 }
-if {[lsort -integer $unit_map] ne [lsort -integer -unique $unit_map] || [llength $unit_map] != 64
-        || [lindex [lsort -integer $unit_map] end] != 63} {
+set expected {}
+for {set k 0} {$k < 64} {incr k} { lappend expected $k }
+if {[lsort -integer $unit_map] ne $expected} {
     error "unit map must hold units 0 to 63 once each"
 }
 
