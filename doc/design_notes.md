@@ -271,3 +271,55 @@ Each figure is the time of one single-threaded ngspice run, as printed in its lo
 
 The whole `.ci/run` took 29.2 minutes of wall time (`time`: 29 min 15 s), against the 30 minutes that the plan allows: the specification rows 1562 s and the faults 181 s in signoff's own count. A second `.ci/run` in a fresh clone of commit 87627e1, which changes only documents and `signoff/pending` after 7840d86, took 23.2 minutes (specification rows 1221 s, faults 158 s) with every figure the same; the 6-minute spread between the two is how much the wall time moves from run to run on this machine. The small benches (ota_loop, ota_step, ota_psrr, refbuf_loop, refbuf_offset, thermdac_levels) print no elapsed time; they took about 1 s to 7 s a run in the earlier runs, and the logic bench about 10 s. Added from the table, with about 150 s for the small benches, the runs took about 200 CPU minutes, over the plan's 150, of which the offset search alone is 54 minutes; on 2 cores such a run would take about 100 minutes of CI's 120. The record bench took 9.6 minutes against the plan's 15, and one conversion about 90 s in the `convert` bench at tt, against the plan's 1.5 minutes. An earlier CI run of the same benches before the two changes above (trtol 1, the model's conversions in one run) took 43.7 minutes of wall time and 266 CPU minutes; one before the model, logic and flow benches took 35.8 minutes and 208 CPU minutes, with the ripple bench at about 1000 s a corner starting after the offset samples. signoff starts the runs in the order of the specification's rows, and listing the benches longest first in `signoff/mysplin.toml` did not change that order. The extracted ota costs nothing measurable (`convert` at tt took 274 s with it and 271 s with the ota's schematic, two runs side by side).
 
+
+## Thermometer DAC layout
+
+The thermometer DAC is drawn by `layout/thermdac.tcl`. Its 64 units of cap_mim_m3_1, 12 um by 12 um, sit on a grid of 13.6 um by 13.8 um sites inside a ring of 36 dummies. The pitch is set by capm.11 (1.34 um from a plate to any other metal3), and the rows are 0.2 um further apart because each unit's via tab runs along one edge of its bottom plate. The plates are painted by the script itself (metal3, capm and the capm contact to metal4), since the kit's generator puts a bottom-plate contact in metal4 beside every top plate. Units 2j and 2j+1 are mirrored through the array's centre, taken ring by ring from the inside out. The script checks that the units of codes 8, 32 and 56 have the whole array's centroid and stops with "centroid check failed" otherwise. It also extracts a flat copy and stops when the device count passes its ceiling of 240.
+
+TOP is the units' own top plates joined by minimum-width metal4 straps along each row and a spine of short straps up the fourth column. A strap across the central gap at the last column leads it out through the dummy ring to the reset switch at the right edge, where the TOP and GUARD ports are placed for the buffer's input. Each bottom plate runs down in metal2 under its own column, below the other units' bottom plates, to its switch pair: rows 0 to 3 to the bank below the array and rows 4 to 7 to the bank above it. The references and supplies stay in those banks and in metal4 trunks outside the array, and the unit gates leave each bank at its outer edge.
+
+| Port | Connection in the core | Function |
+|---|---|---|
+| TOP | buffer input (TOPL, TOPH) | Thermometer top |
+| GUARD | buffer output (VREFL for DAC L, VREFH for DAC H) | Both plates of every dummy and the metal4 guard between the plates |
+| UB0 to UB63 | thermometer drivers | Low puts the unit on VREFP |
+
+The guard follows TOP, so its 276 fF of coupling to TOP does not scale the levels. It adds about 0.43 pF to the bus that the buffer drives: 289 fF to the units' bottom plates, 136 fF to VSS and 8 fF to VREFP. The schematic carries only the GUARD pin, because netgen drops the shorted dummies.
+
+| Figure | Value | Source |
+|---|---|---|
+| Size | 155.60 um by 162.20 um (25238 um^2) | layout script, `signoff run signoff/thermdac.toml` |
+| Devices | 230 extracted (64 units, 36 dummies, 128 switches, 2 reset devices), 194 compared after the dummies are dropped | layout script, LVS |
+| TOP to fixed nets | 4.9 fF: VSS 2.67 fF, VCM 1.55 fF, VDD 0.35 fF, RSTB 0.19 fF, RST 0.12 fF | `signoff extract`, capacitance only |
+| TOP to GUARD | 276 fF | `signoff extract` |
+| TOP to each unit's own bottom plate, besides the device | 12.61 fF to 12.84 fF | `signoff extract` |
+
+The rows below come from `signoff sim signoff/mysplin.toml thermdac_levels` and its crossing run in `signoff/crossings/mysplin.toml`, with the extracted DAC and the schematic buffer and bias, and from `signoff run signoff/thermdac.toml` for the DAC alone (`thermdac_cell`, GUARD stepped with each code). The earlier figures in "Reference buffer mismatch and the thermometer unit" and "Crossing runs" came from the schematic with a 7 fF estimate on the top.
+
+| Corner | Top parasitic, extracted | Breakpoint error, extracted | DAC alone, parasitic and breakpoint |
+|---|---|---|---|
+| tt | 0.169 % | 0.041 unit | 0.034 %, 0.011 unit |
+| ss_cold | 0.158 % | 0.039 unit | 0.031 %, 0.010 unit |
+| ff_hot | 0.189 % | 0.046 unit | 0.037 %, 0.011 unit |
+| ss_rc_low | 0.209 % | 0.050 unit | not run |
+| ss_cold_hv | 0.157 % | 0.041 unit | not run |
+| ff_hot_lv | 0.198 % | 0.048 unit | not run |
+| ff_rc_high | 0.146 % | 0.036 unit | not run |
+
+The limits are 0.25 % and 0.1 unit. One `convert` run at tt on the extracted DACs (`signoff sim signoff/mysplin.toml convert --corner tt`, run alone) gave code error 0 and a bus settling figure of 474 ns to 493 ns, against 476 ns to 478 ns in the same run with the DACs' schematic, so the `refbuf_settling` row stays open. The guard's 0.43 pF on each bus is the likely cause of the difference, which was not run apart. The run took 164.6 s of ngspice time against 157.6 s with the schematic, 4.5 % more.
+
+**Unit capacitance.** An ngspice AC run of one cap_mim_m3_1 of 12 um by 12 um at tt gives 295.9 fF, and the kit's parameters give 258.3 fF with low and 334.2 fF with high capacitors. The extracted unit carries another 12.6 fF to 12.8 fF between the metal4 of its top contact and its own bottom plate (4.3 % at tt, 4.9 % with low capacitors). Magic counts it although the capm plate, which lies between them and is tied to the metal4, screens that field in silicon. It is equal in every unit within 0.23 fF (0.08 % of a unit), so the ratios hold, but the extracted array is too large by that share, and the parasitic figures above read low by the same factor. Corrected, the worst figures are 0.176 % at tt, 0.198 % at ff_hot and 0.219 % at ss_rc_low.
+
+**Plate fringe.** Magic's rules carry no capacitance for the capm layer, so the fringe of the top plates' own edges is not extracted. The capm plate sits about 30 nm above its bottom plate (2 fF/um^2), the bottom plate reaches 0.2 um beyond it on every side, and the metal4 contact covers it to 0.2 um from its edge. Its edge field therefore ends on its own bottom plate (the kit's perimeter term, part of the device), on the neighbouring bottom plates (array nodes), and on the guard and the dummies, which follow TOP. The outer edges facing the dummies (384 um at 1.6 um to 1.8 um) couple about 30 aF/um to 45 aF/um, 12 fF to 17 fF, to GUARD, which a fixed dummy net would have taken from TOP. Only the slots between bottom plates, which the guard covers from above, open onto the substrate. By hand, that share is taken as no more than the extracted fringe of the metal4 edges beside it, about 1 aF/um, which gives about 1 fF and at most 3 fF over the 2970 um of unit plate edge. With 3 fF added to the corrected ss_rc_low figure the top parasitic is 0.237 %, and about 2 fF remain there for the buffer's input. The buffer's drawn gate wiring must therefore be guarded by a node that follows TOP as well.
+
+**Kit generator blocked the top straps.** Symptom: a metal4 strap could not leave a unit to the right, and capm.11 would have set a 15 um pitch. Cause: the generator of cap_mim_m3_1 draws its bottom-plate contact as a via3 strip with metal4 along one side of the plate, and widens the bottom plate there. Fix: the script paints the plates itself, with no bottom-plate contact beside the top plate.
+
+**Top plate took 22 fF to the substrate.** Symptom: the first extraction gave TOP 21.8 fF to VSS, which with the buffer would have put the top parasitic at about 0.27 % at tt. Cause: Magic puts the fringe of the top contact's metal4 edges on the substrate even over the bottom plate. Moving the contact's edge 0.8 um or 1.8 um further inside the plate, before the guard was drawn, gave 22.7 fF and 24.0 fF. Fix: a metal4 guard in every gap between plates, 0.45 um from the top metal, joined to the dummies on GUARD. TOP to VSS fell to 2.7 fF.
+
+**Guard cut into islands.** Symptom: the guard in the right half of the central gap had no path to the ring. Cause: the spine, the row straps on both sides of the gap and the exit closed it in. Fix: the exit crosses the central gap at the last column as a strap between the two units there, and the last strap of row 3 is left out, so that the guard there reaches the ring through the column gap.
+
+**Metal4 errors at the corners of the array.** Symptom: met4.1 (KLayout and Magic) and met4.5a (Magic) at the four corners where the guard met the corner dummies. Cause: lines 0.4 um from the top metal and touching the corner dummies left slivers and gaps of exactly 0.4 um next to the wide plates. Fix: the guard stays 0.45 um from the top metal and clear of the corner dummies, and the outer column lines end level with the unit plates.
+
+**Estimated load gone from the model fault.** Symptom: `tests/faults/thermdac_top_load_unit.patch` no longer applied once the 7 fF estimates left `spice/core.sp`. Fix: the patch adds its 7 pF load on TOPL as a new line. It has not been run again.
+
+**Redraw check failed on GUARD.** Symptom: `make redraw-check` reported "Netlists match uniquely with port errors" for thermdac. Cause: its reference, the netlist of the former generated schematic, has no GUARD port. Fix: the port was added to the reference's subcircuit line by hand, and the check matches again.
