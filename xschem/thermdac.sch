@@ -11,6 +11,9 @@ C {iopin.sym} 0 -310 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 0 -280 0 0 {name=p3 lab=VREFP}
 C {ipin.sym} 0 -250 0 0 {name=p4 lab=VREFN}
 C {ipin.sym} 0 -220 0 0 {name=p9 lab=GUARD}
+T {GUARD: both plates of the layout's 36 dummies
+and its metal4 guard, tied to the buffer output.
+netgen drops shorted dummies, so none is drawn here.} -500 -340 0 0 0.2 0.2 {}
 N 40 -110 80 -110 {lab=RST}
 N 220 -110 260 -110 {lab=RSTB}
 N 60 -170 120 -170 {lab=VCM}
