@@ -276,7 +276,7 @@ The whole `.ci/run` took 29.2 minutes of wall time (`time`: 29 min 15 s), agains
 
 The thermometer DAC is drawn by `layout/thermdac.tcl`. Its 64 units of cap_mim_m3_1, 12 um by 12 um, sit on a grid of 13.6 um by 13.8 um sites inside a ring of 36 dummies. The pitch is set by capm.11 (1.34 um from a plate to any other metal3), and the rows are 0.2 um further apart because each unit's via tab runs along one edge of its bottom plate. The plates are painted by the script itself (metal3, capm and the capm contact to metal4), since the kit's generator puts a bottom-plate contact in metal4 beside every top plate. Units 2j and 2j+1 are mirrored through the array's centre, taken ring by ring from the inside out. The script checks that the units of codes 8, 32 and 56 have the whole array's centroid and stops with "centroid check failed" otherwise. It also extracts a flat copy and stops when the device count passes its ceiling of 240.
 
-TOP is the units' own top plates joined by minimum-width metal4 straps along each row and a spine of short straps up the fourth column. A strap across the central gap at the last column leads it out through the dummy ring to the reset switch at the right edge, where the TOP and GUARD ports are placed for the buffer's input. Each bottom plate runs down in metal2 under its own column, below the other units' bottom plates, to its switch pair: rows 0 to 3 to the bank below the array and rows 4 to 7 to the bank above it. The references and supplies stay in those banks and in metal4 trunks outside the array, and the unit gates leave each bank at its outer edge.
+TOP is the units' own top plates joined by minimum-width metal4 straps along each row and a spine of short straps up the fourth column. A strap across the central gap at the last column leads it out through the dummy ring to the reset switch at the right edge, where the TOP and GUARD ports are placed for the buffer's input. The last strap of row 3 is left out, so that the guard in the right half of the central gap reaches the ring. Each bottom plate runs down in metal2 under its own column, below the other units' bottom plates, to its switch pair: rows 0 to 3 to the bank below the array and rows 4 to 7 to the bank above it. The references and supplies stay in those banks and in metal4 trunks outside the array, and the unit gates leave each bank at its outer edge.
 
 | Port | Connection in the core | Function |
 |---|---|---|
@@ -310,16 +310,14 @@ The limits are 0.25 % and 0.1 unit. One `convert` run at tt on the extracted DAC
 
 **Unit capacitance.** An ngspice AC run of one cap_mim_m3_1 of 12 um by 12 um at tt gives 295.9 fF, and the kit's parameters give 258.3 fF with low and 334.2 fF with high capacitors. The extracted unit carries another 12.6 fF to 12.8 fF between the metal4 of its top contact and its own bottom plate (4.3 % at tt, 4.9 % with low capacitors). Magic counts it although the capm plate, which lies between them and is tied to the metal4, screens that field in silicon. It is equal in every unit within 0.23 fF (0.08 % of a unit), so the ratios hold, but the extracted array is too large by that share, and the parasitic figures above read low by the same factor. Corrected, the worst figures are 0.176 % at tt, 0.198 % at ff_hot and 0.219 % at ss_rc_low.
 
-**Plate fringe.** Magic's rules carry no capacitance for the capm layer, so the fringe of the top plates' own edges is not extracted. The capm plate sits about 30 nm above its bottom plate (2 fF/um^2), the bottom plate reaches 0.2 um beyond it on every side, and the metal4 contact covers it to 0.2 um from its edge. Its edge field therefore ends on its own bottom plate (the kit's perimeter term, part of the device), on the neighbouring bottom plates (array nodes), and on the guard and the dummies, which follow TOP. The outer edges facing the dummies (384 um at 1.6 um to 1.8 um) couple about 30 aF/um to 45 aF/um, 12 fF to 17 fF, to GUARD, which a fixed dummy net would have taken from TOP. Only the slots between bottom plates, which the guard covers from above, open onto the substrate. By hand, that share is taken as no more than the extracted fringe of the metal4 edges beside it, about 1 aF/um, which gives about 1 fF and at most 3 fF over the 2970 um of unit plate edge. With 3 fF added to the corrected ss_rc_low figure the top parasitic is 0.237 %, and about 2 fF remain there for the buffer's input. The buffer's drawn gate wiring must therefore be guarded by a node that follows TOP as well.
+**Plate fringe.** Magic's rules carry no capacitance for the capm layer, so the fringe of the top plates' own edges is not extracted. The capm plate sits a few tens of nanometres above its bottom plate (2 fF/um^2), the bottom plate reaches 0.2 um beyond it on every side, and the metal4 contact covers it to 0.2 um from its edge. Its edge field therefore ends on its own bottom plate (the kit's perimeter term, part of the device), on the neighbouring bottom plates (array nodes), and on the guard and the dummies, which follow TOP. The outer edges facing the dummies (384 um at 1.6 um to 1.8 um) couple about 30 aF/um to 45 aF/um, 12 fF to 17 fF, to GUARD, which a fixed dummy net would have taken from TOP. Only the slots between bottom plates, which the guard covers from above, open onto the substrate. By hand, that share is taken as no more than the extracted fringe of the metal4 edges beside it, about 1 aF/um, which gives about 1 fF and at most 3 fF over the 2970 um of unit plate edge. With 3 fF added to the corrected ss_rc_low figure the top parasitic is 0.237 %, and about 2 fF remain there for the buffer's input. The buffer's drawn gate wiring must therefore be guarded by a node that follows TOP as well.
 
 **Kit generator blocked the top straps.** Symptom: a metal4 strap could not leave a unit to the right, and capm.11 would have set a 15 um pitch. Cause: the generator of cap_mim_m3_1 draws its bottom-plate contact as a via3 strip with metal4 along one side of the plate, and widens the bottom plate there. Fix: the script paints the plates itself, with no bottom-plate contact beside the top plate.
 
 **Top plate took 22 fF to the substrate.** Symptom: the first extraction gave TOP 21.8 fF to VSS, which with the buffer would have put the top parasitic at about 0.27 % at tt. Cause: Magic puts the fringe of the top contact's metal4 edges on the substrate even over the bottom plate. Moving the contact's edge 0.8 um or 1.8 um further inside the plate, before the guard was drawn, gave 22.7 fF and 24.0 fF. Fix: a metal4 guard in every gap between plates, 0.45 um from the top metal, joined to the dummies on GUARD. TOP to VSS fell to 2.7 fF.
 
-**Guard cut into islands.** Symptom: the guard in the right half of the central gap had no path to the ring. Cause: the spine, the row straps on both sides of the gap and the exit closed it in. Fix: the exit crosses the central gap at the last column as a strap between the two units there, and the last strap of row 3 is left out, so that the guard there reaches the ring through the column gap.
+**Metal4 errors at the corners of the array.** Symptom: the first guard gave 8 m4.1 errors in KLayout and 4 met4.1 and 8 met4.5a errors in Magic, all at the four corners of the array, where the guard lines overlapped the corner dummies and met each other. Cause: those corner pieces left slivers under 0.3 um wide, and spacings of 0.4 um or less beside the wide plates, where met4.5a asks for 0.4 um. Fix: the guard keeps 0.45 um from the top metal and clear of the corner dummies, which removed the width errors, and the outer column lines end level with the unit plates, which removed the rest.
 
-**Metal4 errors at the corners of the array.** Symptom: met4.1 (KLayout and Magic) and met4.5a (Magic) at the four corners where the guard met the corner dummies. Cause: lines 0.4 um from the top metal and touching the corner dummies left slivers and gaps of exactly 0.4 um next to the wide plates. Fix: the guard stays 0.45 um from the top metal and clear of the corner dummies, and the outer column lines end level with the unit plates.
-
-**Estimated load gone from the model fault.** Symptom: `tests/faults/thermdac_top_load_unit.patch` no longer applied once the 7 fF estimates left `spice/core.sp`. Fix: the patch adds its 7 pF load on TOPL as a new line. It has not been run again.
+**Estimated load gone from the model fault.** Symptom: `tests/faults/thermdac_top_load_unit.patch` changed the 7 fF estimate on TOPL in `spice/core.sp`, which the layout removed, so it could no longer apply. Fix: the patch adds its 7 pF load on TOPL as a new line. The fault has not been run again.
 
 **Redraw check failed on GUARD.** Symptom: `make redraw-check` reported "Netlists match uniquely with port errors" for thermdac. Cause: its reference, the netlist of the former generated schematic, has no GUARD port. Fix: the port was added to the reference's subcircuit line by hand, and the check matches again.
