@@ -306,7 +306,7 @@ The rows below come from `signoff sim signoff/mysplin.toml thermdac_levels` and 
 | ff_hot_lv | 0.198 % | 0.048 unit | not run |
 | ff_rc_high | 0.146 % | 0.036 unit | not run |
 
-The limits are 0.25 % and 0.1 unit. One `convert` run at tt on the extracted DACs (`signoff sim signoff/mysplin.toml convert --corner tt`, run alone) gave code error 0 and a bus settling figure of 474 ns to 493 ns, against 476 ns to 478 ns in the same run with the DACs' schematic, so the `refbuf_settling` row stays open. The guard's 0.43 pF on each bus is the likely cause of the difference, which was not run apart. The run took 164.6 s of ngspice time against 157.6 s with the schematic, 4.5 % more.
+The limits are 0.25 % and 0.1 unit. One `convert` run at tt on the extracted DACs (`signoff sim signoff/mysplin.toml convert --corner tt`, run alone) gave code error 0 and a bus settling figure of 474 ns to 493 ns, against 476 ns to 478 ns in the same run with the DACs' schematic, so the `refbuf_settling` row stays open. The guard's 0.43 pF on each bus is the likely cause of the difference, which was not run apart. The run took 164.6 s of ngspice time against 157.6 s with the schematic, 4.5 % more. The model bench at tt on the extracted DACs (`signoff sim signoff/mysplin.toml model --corner tt`, on two cores) gave `code_diff` 0, DNL of -0.05 to 0.07 LSB, INL of -0.105 to 0.055 LSB and an SNDR of 31.7 dB, in 384 s of CPU time.
 
 **Unit capacitance.** An ngspice AC run of one cap_mim_m3_1 of 12 um by 12 um at tt gives 295.9 fF, and the kit's parameters give 258.3 fF with low and 334.2 fF with high capacitors. The extracted unit carries another 12.6 fF to 12.8 fF between the metal4 of its top contact and its own bottom plate (4.3 % at tt, 4.9 % with low capacitors). Magic counts it although the capm plate, which lies between them and is tied to the metal4, screens that field in silicon. It is equal in every unit within 0.23 fF (0.08 % of a unit), so the ratios hold, but the extracted array is too large by that share, and the parasitic figures above read low by the same factor. Corrected, the worst figures are 0.176 % at tt, 0.198 % at ff_hot and 0.219 % at ss_rc_low.
 
@@ -318,6 +318,6 @@ The limits are 0.25 % and 0.1 unit. One `convert` run at tt on the extracted DAC
 
 **Metal4 errors at the corners of the array.** Symptom: the first guard gave 8 m4.1 errors in KLayout and 4 met4.1 and 8 met4.5a errors in Magic, all at the four corners of the array, where the guard lines overlapped the corner dummies and met each other. Cause: those corner pieces left slivers under 0.3 um wide, and spacings of 0.4 um or less beside the wide plates, where met4.5a asks for 0.4 um. Fix: the guard keeps 0.45 um from the top metal and clear of the corner dummies, which removed the width errors, and the outer column lines end level with the unit plates, which removed the rest.
 
-**Estimated load gone from the model fault.** Symptom: `tests/faults/thermdac_top_load_unit.patch` changed the 7 fF estimate on TOPL in `spice/core.sp`, which the layout removed, so it could no longer apply. Fix: the patch adds its 7 pF load on TOPL as a new line. The fault has not been run again.
+**Estimated load gone from the model fault.** Symptom: `tests/faults/thermdac_top_load_unit.patch` changed the 7 fF estimate on TOPL in `spice/core.sp`, which the layout removed, so it could no longer apply. Fix: the patch adds its 7 pF load on TOPL as a new line. On a patched copy, `signoff sim signoff/mysplin.toml model --corner tt` gave `code_diff` from -7 to 1, so `model_agreement` misses as before. The other corners and signoff's own fault run were not repeated.
 
 **Redraw check failed on GUARD.** Symptom: `make redraw-check` reported "Netlists match uniquely with port errors" for thermdac. Cause: its reference, the netlist of the former generated schematic, has no GUARD port. Fix: the port was added to the reference's subcircuit line by hand, and the check matches again.
