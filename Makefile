@@ -29,7 +29,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; cat $(@D)/$*.log; exit 1; }
 
 # Compare each drawn leaf with the netlist of its former generated schematic
-REDRAWN := ota bias gainnet refbuf thermdac finedac comparator
+REDRAWN := ota bias gainnet thermdac finedac comparator
 .PHONY: redraw-check
 redraw-check: $(REDRAWN:%=$(BUILD)/xschem/%.spice)
 	@mkdir -p $(BUILD)/redraw; status=0; for cell in $(REDRAWN); do rm -f $(BUILD)/redraw/$$cell.out; \

@@ -77,20 +77,20 @@ N 520 320 520 -100 {lab=OUT}
 N 520 -100 540 -100 {lab=OUT}
 T {bias} -120 -460 0 0 0.4 0.4 {}
 C {iopin.sym} -200 -240 2 0 {name=p3 lab=IREF}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -300 0 0 {name=MP0 L=12 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -300 0 0 {name=MP0 L=6 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 -330 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -80 -300 0 1 {name=l2 lab=VDD}
-T {diode for the 2 uA from bias,
-long for a high overdrive} -220 -420 0 0 0.2 0.2 {}
+T {diode for the 2 uA from bias, wide for a low
+overdrive, so the bias sink keeps 0.27 V at 1.62 V} -220 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 2 0 {name=CB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 1 {name=l3 lab=VDD}
 T {holds the PMOS gates
 to VDD on an edge} -60 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=MP1 L=18 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=MP1 L=9 W=16 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 1 {name=l4 lab=VDD}
 C {lab_pin.sym} 120 -300 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 80 -300 0 0 {name=l6 lab=IREF}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=MP1B L=18 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=MP1B L=9 W=16 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -200 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 80 -200 0 0 {name=l8 lab=IREF}
 T {MP1, MP1B: the stack of the
@@ -116,7 +116,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 840 260 0 0 {name=MN3 L=8 W=8 nf=4 ad="'int((nf+1
 C {lab_pin.sym} 820 260 0 0 {name=l17 lab=NB}
 C {lab_pin.sym} 860 290 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} 860 260 0 1 {name=l19 lab=VSS}
-T {tail, 2.2 uA at tt} 880 240 0 0 0.2 0.2 {}
+T {tail, 2.15 uA at tt} 880 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 -100 0 0 {name=MN4 L=7 W=56 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8_lvt spiceprefix=X}
 T {thin-oxide pair,
 392 um2 for offset} 400 -60 0 0 0.2 0.2 {}
@@ -127,22 +127,22 @@ so its gate charge follows IN} 1170 -40 0 0 0.2 0.2 {}
 T {The pair sits in an isolated p-well on deep n-well with its body on TAIL.
 That junction loads TAIL only and is left out, because the kit's
 pw2dn diode stops the operating point here.} 560 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=MP3 L=18 W=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=MP3 L=18 W=80 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -430 0 1 {name=l20 lab=VDD}
 C {lab_pin.sym} 720 -400 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 680 -400 0 0 {name=l22 lab=IREF}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=MP3B L=18 W=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=MP3B L=18 W=80 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -300 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 680 -300 0 0 {name=l24 lab=IREF}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=MP4 L=18 W=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=MP4 L=18 W=80 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -430 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 1020 -400 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} 980 -400 0 0 {name=l27 lab=IREF}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=MP4B L=18 W=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=MP4B L=18 W=80 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -300 0 1 {name=l28 lab=VDD}
 C {lab_pin.sym} 980 -300 0 0 {name=l29 lab=IREF}
-T {fold sources, 2.9 uA at tt,
-two in series for a low gm} 760 -520 0 0 0.2 0.2 {}
+T {fold sources, 3.0 uA at tt, two in series
+for a low gm, 20/18 fingers for matching} 760 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=MP5 L=1 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -200 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} 680 -200 0 0 {name=l31 lab=PC}
@@ -150,35 +150,36 @@ C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MP6 L=1 W=4 nf=1 ad="'int((nf
 C {lab_pin.sym} 1020 -200 0 1 {name=l32 lab=VDD}
 C {lab_pin.sym} 980 -200 0 0 {name=l33 lab=PC}
 T {cascodes} 820 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MN6 L=6 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MN6 L=5 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 0 0 1 {name=l34 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MN7 L=6 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MN7 L=5 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 0 0 1 {name=l35 lab=VSS}
 T {mirror, small gates
 for a fast pole} 800 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 100 0 0 {name=RS1 W=1 L=350 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 100 0 0 {name=RS1 W=1 L=300 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 720 130 0 1 {name=l36 lab=VSS}
 C {lab_pin.sym} 700 100 0 0 {name=l37 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1020 100 0 0 {name=RS2 W=1 L=350 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1020 100 0 0 {name=RS2 W=1 L=300 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1020 130 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 1000 100 0 0 {name=l39 lab=VSS}
 T {degeneration, a low gm for
-offset, 0.2 V at tt} 760 120 0 0 0.2 0.2 {}
+offset, 0.18 V at tt} 760 120 0 0 0.2 0.2 {}
 T {output stage} 1260 -640 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MP7 L=12 W=18 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MP7 L=6 W=54 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -230 0 1 {name=l40 lab=VDD}
 C {lab_pin.sym} 1420 -200 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 1380 -200 0 0 {name=l42 lab=IREF}
-T {load, 8 uA at tt} 1440 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MN8 L=1 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+T {load, 13 uA at tt, for the
+rising slew into the bus} 1440 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MN8 L=1 W=12 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 30 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1420 0 0 1 {name=l44 lab=VSS}
-T {output device,
-source on VSS} 1440 20 0 0 0.2 0.2 {}
+T {output device, source on VSS,
+wide for the pole at the bus} 1440 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 -170 2 0 {name=CC model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 T {Miller} 1160 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1320 -230 0 0 {name=RZ W=0.35 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1320 -230 0 0 {name=RZ W=0.35 L=34 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 -230 0 0 {name=l45 lab=VSS}
-T {zero to the left
-half plane} 1260 -330 0 0 0.2 0.2 {}
+T {zero to the left half plane, short,
+because gm1 RZ slows the closed loop} 1260 -330 0 0 0.2 0.2 {}
 C {opin.sym} 1500 -100 0 0 {name=p5 lab=OUT}

@@ -271,3 +271,84 @@ Each figure is the time of one single-threaded ngspice run, as printed in its lo
 
 The whole `.ci/run` took 29.2 minutes of wall time (`time`: 29 min 15 s), against the 30 minutes that the plan allows: the specification rows 1562 s and the faults 181 s in signoff's own count. A second `.ci/run` in a fresh clone of commit 87627e1, which changes only documents and `signoff/pending` after 7840d86, took 23.2 minutes (specification rows 1221 s, faults 158 s) with every figure the same; the 6-minute spread between the two is how much the wall time moves from run to run on this machine. The small benches (ota_loop, ota_step, ota_psrr, refbuf_loop, refbuf_offset, thermdac_levels) print no elapsed time; they took about 1 s to 7 s a run in the earlier runs, and the logic bench about 10 s. Added from the table, with about 150 s for the small benches, the runs took about 200 CPU minutes, over the plan's 150, of which the offset search alone is 54 minutes; on 2 cores such a run would take about 100 minutes of CI's 120. The record bench took 9.6 minutes against the plan's 15, and one conversion about 90 s in the `convert` bench at tt, against the plan's 1.5 minutes. An earlier CI run of the same benches before the two changes above (trtol 1, the model's conversions in one run) took 43.7 minutes of wall time and 266 CPU minutes; one before the model, logic and flow benches took 35.8 minutes and 208 CPU minutes, with the ripple bench at about 1000 s a corner starting after the offset samples. signoff starts the runs in the order of the specification's rows, and listing the benches longest first in `signoff/mysplin.toml` did not change that order. The extracted ota costs nothing measurable (`convert` at tt took 274 s with it and 271 s with the ota's schematic, two runs side by side).
 
+
+## Reference buffer headroom and settling
+
+The buffer keeps its topology (low-threshold pair with its body on the tail, series fold sources, degenerated mirror, Miller capacitor with a zero resistor). Its PMOS mirror family now has four times its former W/L and about half its former overdrive, so that the bias sink for IRBL keeps its drain in saturation at 1.62 V and -40 C, and the output stage and compensation were resized for speed. bias.sch is unchanged, so IOTA and ICMP are unchanged. The changes are listed below.
+
+| Device | Before | Now | Reason |
+|---|---|---|---|
+| MP0 (IREF diode) | 4/12 | 8/6 | Vsg 1.31 V instead of 1.46 V at ss_cold |
+| MP1, MP1B (tail reference) | 8/18 | 16/9 | same ratio to MP0 |
+| MP3, MP3B, MP4, MP4B (fold sources) | 20/18 | 80/18, four fingers | same ratio, four times the area for matching at the lower overdrive |
+| MN6, MN7 (mirror) | 4/6 | 4/5 | faster mirror pole |
+| RS1, RS2 (degeneration) | 350 um | 300 um | faster mirror pole |
+| MP7 (output load) | 18/12 | 54/6, two fingers | 13 uA at tt, so the rise is no longer held back by the pull-up |
+| MN8 (output device) | 8/1 | 12/1, two fingers | output pole |
+| RZ (zero resistor) | 44 um | 34 um | see "Closed loop slower than its unity-gain frequency" |
+
+The bias sink for IRBL now has 0.31 V at ss_cold (0.16 V before) and 0.27 V at ss with low resistors (0.12 V before), against a saturation voltage of about 0.17 V to 0.21 V. It gives 1.52 uA at ss_cold and 2.42 uA at ss with low resistors (1.43 uA and 1.85 uA before). MP3B, the half of the fold source at the fold node, has 0.20 V against its 0.10 V saturation voltage at ss_cold (0.16 V against 0.18 V before). These operating points come from `op` runs of the `refbuf_loop` deck at 0.6 V input (schematic).
+
+### Step bench
+
+`benches/refbuf_step.sp` drives DAC L from PWL sources through the kit's inverters (the core's `thermdrive`), with its top reset to VCM at code 32 until 1 us. The code then steps to 48, to 8 at 3.5 us (40 units down), to 16 and to 56 at 7.5 us (40 units up). Buffer L drives the P array with every unit on the bus and the 50 fF bus wire. `mysplin/step.py` reads the waveform and prints, for each 40-unit step, the last time the bus is more than 0.5 mV from the level that it holds 1.5 us after the step (`settle_fall_ns`, `settle_rise_ns`, and the worse of the two as `settle_ns`). It fails when a step is missing or when the bus does not move by 40 units within 25 mV. Its tests are in `tests/test_step.py`.
+
+### Final figures
+
+Schematic, `signoff sim` at each corner (`refbuf_loop`, `refbuf_step`, `thermdac_levels`, and `refbuf_offset` with 20 samples). Ranges are over the three input levels, and each sigma is the worst of the three levels.
+
+| Corner | Step settling, fall / rise | UGF | Phase margin | A0 | Current | sigma(L - H), corner supply / 1.62 V / 1.98 V | Top parasitic | Breakpoint error |
+|---|---|---|---|---|---|---|---|---|
+| tt | 726.6 / 624.9 ns | 3.50 to 3.54 MHz | 81.5 to 81.9 deg | 81.9 dB | 22.4 uA | 0.748 / 0.752 / 0.743 mV | 0.189 % | 0.046 unit |
+| ss_cold | 956.5 / 819.0 ns | 2.35 to 2.45 MHz | 79.2 to 80.5 deg | 77.1 dB | 16.9 uA | 0.774 / 0.774 / 0.763 mV | 0.178 % | 0.043 unit |
+| ff_hot | 531.4 / 426.1 ns | 4.96 to 5.01 MHz | 76.5 to 77.2 deg | 81.4 dB | 29.6 uA | 0.732 / 0.739 / 0.732 mV | 0.213 % | 0.052 unit |
+| ss_cold_hv | 934.7 / 824.5 ns | 2.78 to 2.81 MHz | 81.4 to 82.2 deg | 76.5 dB | 18.0 uA | not run | 0.174 % | 0.044 unit |
+| ff_hot_lv | 544.0 / 396.9 ns | 4.34 to 4.40 MHz | 74.7 to 76.0 deg | 82.2 dB | 28.1 uA | not run | 0.223 % | 0.056 unit |
+| ss_rc_low | 463.3 / 488.0 ns | 4.82 to 5.09 MHz | 63.3 to 67.8 deg | 67.0 dB | 27.0 uA | not run | 0.245 % | 0.063 unit |
+| ff_rc_high | 1048.5 / 949.0 ns | 2.02 to 2.07 MHz | 86.4 to 86.9 deg | 90.9 dB | 17.8 uA | not run | 0.162 % | 0.039 unit |
+
+`convert` at ss_cold (`signoff sim signoff/mysplin.toml convert --corner ss_cold`, schematic blocks, extracted ota) gives code error 0 in both conversions on the final design, and its windowed `bus_settle_ns` still reads 498.1 ns.
+
+The current is that of one buffer from its own supply, the 2 uA of its IREF diode included. Two buffers draw about 9 uA more than before at tt, about 17 uW, which puts the converter near 219 uW against the 350 uW limit (an estimate from the 202 uW of the last power run; the power bench was not run again).
+
+### Attempts
+
+Each attempt was a scratch copy of the schematic netlist, judged with `signoff sim` by `refbuf_step` and `refbuf_loop` at tt, ss_cold and ff_hot and by `refbuf_loop` at ss_rc_low. sigma(L - H) is from 20 samples of `refbuf_offset` at tt and 0.9 V unless the row says otherwise. The worst phase margin covers the three corners and ss_rc_low where it was run.
+
+| Attempt | Change | Step settling at ss_cold, fall / rise | UGF at ss_cold | Worst phase margin | Current at tt | sigma(L - H) | Top parasitic |
+|---|---|---|---|---|---|---|---|
+| committed | | 1084.9 / 843.2 ns | 1.94 to 2.00 MHz | 63.0 deg (ss_rc_low) | 17.9 uA | 0.674 mV | 0.212 % (ff_hot), 0.233 % (ss_rc_low) |
+| 1 | Slew boost with no current limit: a PMOS gated by fold node F1 into X, a PMOS gated by F2 onto the bus | not measured, the bus fell to 20 mV (tt 1337.9 / 865.6 ns) | 1.94 to 2.00 MHz | 69.1 deg (ff_hot) | 17.9 uA | not run | not run |
+| 2 | Boost limited to about 10 uA at tt by a PMOS source from IREF: F1 gates a PMOS into X, F2 a PMOS into the mirror diode | 940.4 / 840.5 ns (tt 607.8 / 919.5 ns) | not run | not run | 17.9 uA at balance | not run | not run |
+| 3 | PMOS mirror family at four times W/L (MP0 8/6, MP1 16/9, fold sources 40/9, MP7 36/6), cascode-bias diode MP2 at L = 20 um | 1064.2 / 905.5 ns | 2.80 to 3.01 MHz | 72.8 deg (ff_hot) | 18.0 uA | 0.864 mV | not run |
+| 4 | Attempt 3 with RZ 16 um | 814.3 / 826.7 ns | 1.86 to 1.91 MHz | 56.1 deg (ff_hot) | 18.0 uA | not run | not run |
+| 5 | Attempt 3 with indirect compensation: the Miller capacitor from the bus to fold node F2, RZ 2 um | not measured, the bus wanders by about 100 mV | 2.28 to 2.59 MHz | 78.4 deg (ff_hot) | 18.0 uA | not run | not run |
+| 6 | Attempt 3 with MP7 54/6, MN8 12/1, CC 25 um, RZ 29 um, mirror 4/3 in two fingers with 175 um degeneration | 768.4 / 597.1 ns | 2.88 to 3.02 MHz | 61.6 deg (ss_rc_low) | 22.2 uA | 1.14 mV, 1.21 mV at ss_cold | not run |
+| 7 | Attempt 6 with fold sources 80/18 and the committed mirror | 690.2 / 755.2 ns | 2.57 to 2.66 MHz | 45.7 deg (ss_rc_low) | 22.2 uA | 0.695 mV | not run |
+| final | Attempt 7 with mirror 4/5, 300 um degeneration, CC 28 um, RZ 34 um, fold sources in four fingers, MP7 and MN8 in two | 956.5 / 819.0 ns | 2.35 to 2.45 MHz | 63.3 deg (ss_rc_low) | 22.4 uA | 0.748 mV, 0.774 mV at ss_cold | 0.213 % (ff_hot), 0.245 % (ss_rc_low) |
+| 8 | Final with the tail 1.5 times (MN1 8/8, MN2 4/8, MN3 24/8), fold sources 120/18 in six fingers, 200 um degeneration, MP7 72/6, MN8 16/1, CC 32 um, RZ 26 um | 794.0 / 679.6 ns | 2.78 to 2.92 MHz | 66.0 deg (ss_rc_low) | 29.6 uA | 0.726 mV at ss_cold | 0.219 % (ff_hot), 0.253 % (ss_rc_low) |
+| 9 | Final with fold sources 120/18 in six fingers and 200 um degeneration | 901.5 / 758.1 ns | 2.20 to 2.28 MHz | 61.7 deg (ss_rc_low) | 25.4 uA | 0.919 mV | not run |
+
+The final design holds every row except `refbuf_step_settling` (956.5 ns at ss_cold against 400 ns) and reaches 2.35 MHz at ss_cold, not the 2.75 MHz that a 58 ns time constant asks. Attempt 6 reaches 2.88 MHz and settles in 768 ns, but misses sigma(L - H) by half. Attempt 8 reaches 2.78 MHz and 794 ns and holds sigma(L - H), but its top parasitic is 0.253 % at ss_rc_low. Attempts 8 and 9 start from the final design. The crossings above were run on the final design only, and `refbuf_step` gave the committed design 1012.3 ns at ss_cold_hv, 611.8 ns at ff_hot_lv, 634.4 ns at ss_rc_low and 1108.6 ns at ff_rc_high for comparison.
+
+**Slew boost fired on the DAC edges.** Symptom: with attempt 1 the bus fell to 20 mV after the falling step, and with attempt 2 it fell to 0.11 V at the start of the rising step, although that step goes up. Cause: every thermometer edge moves TAIL through the pair's gate capacitance (about 3 pF a device, since the body sits on TAIL), and the pair's drain junctions pull both fold nodes down by up to 1 V for 10 ns to 20 ns. A boost gated by a fold node therefore fires at the start of every step, in either direction. Without a limit, the boost into X is multiplied by the output device and overshoots to the rail. Fix: none found that the edges do not trigger, so the boosts were dropped.
+
+**Bias sink in triode at 1.62 V.** Symptom: IRBL gave 1.43 uA at ss_cold and 1.85 uA at ss with low resistors. Cause: the 4/12 IREF diode needed 1.46 V to 1.50 V, leaving the sink 0.16 V and 0.12 V. Fix: the whole PMOS mirror family at four times W/L (attempt 3). At equal area this doubles the fold sources' gm and raised sigma(L - H) from 0.674 mV to 0.864 mV, so the fold sources were then made four times larger (80/18 in four fingers of 20/18).
+
+**Closed loop slower than its unity-gain frequency.** Symptom: attempt 3 crosses at 2.8 MHz to 3.0 MHz at ss_cold, yet the last 100 mV of a step decays with a time constant of about 125 ns, not 55 ns. Cause: the zero resistor puts a left-half-plane zero at 1/(RZ CC) close to the crossover, and gm1 RZ is about 1.2. The loop gain then flattens near 0 dB above the zero, and the closed-loop pole lies at the unity-gain frequency divided by (1 + gm1 RZ). The AC figure of `refbuf_loop` does not show this. Fix: a shorter RZ (attempt 4) speeds the decay but takes the phase lead away, which leaves 56 degrees at ff_hot. The final design uses 34 um, where the decay time constant is about 95 ns at ss_cold.
+
+**Indirect compensation unstable with the DAC top.** Symptom: with the Miller capacitor on fold node F2, `refbuf_loop` gave 78 to 84 degrees, but in `refbuf_step` the bus wandered by about 100 mV and never settled. The loop bench drives IN from an ideal source, while the step bench leaves it on the floating DAC top, which couples to TAIL through the pair. The mechanism was not traced further. Fix: back to Miller compensation at X.
+
+**A faster mirror costs matching.** Symptom: attempt 6 met the phase margin at ss_rc_low but gave sigma(L - H) of 1.21 mV at ss_cold. A run with only the mirror changed (4/3 in two fingers, 175 um degeneration) gave 0.95 mV at tt. Cause: at ss with low resistors the bias gives 2.4 uA, the loop crosses at about 5 MHz, and the degenerated mirror's pole (about 4 MHz) lies below the crossover. Speeding the mirror up raises its effective gm, and its threshold mismatch reaches the input as sigma(Vt) gm_mirror / gm1. Fix: the final mirror (4/5, 300 um) sits between the two, with 63.3 degrees at ss_rc_low and 0.774 mV at ss_cold. Note that the committed design's 63 degrees at ss_rc_low partly came from its starved bias sink, which kept the current 23 % low there.
+
+**Top parasitic follows the pair current.** Symptom: attempt 8 gave 0.253 % at ss_rc_low. Cause: the share of the top charge that the pair's gate takes changes with level more at a higher pair current. The committed design had 0.233 % there with its sink starved, the final design has 0.245 %, and a tail of twice the length (MN1 16/16, MN3 48/16) still gave 0.254 %, so the tail's output conductance is not the cause. Fix: the tail stays at 2.15 uA at tt.
+
+**Step bench read a 450 mV step at ff_hot.** Cause: the level before the step was read at the control edge, where the kick of the DAC edge already moved the bus by 50 mV. Fix: the level is read 10 ns before the edge.
+
+### Why 400 ns is out of reach here
+
+At ss_cold the falling step of the final design takes about 50 ns of kick (TAIL follows the DAC top through the pair's gate capacitance, the fold node F2 collapses and the bus first moves up by about 12 mV), about 300 ns of slewing at 1.3 V/us, and about 600 ns of linear decay from 115 mV to 0.5 mV with a time constant of about 95 ns. The rise slews at the same 1.3 V/us, so it is limited by the Miller capacitor and no longer by the class-A pull-up. The slew rate is the fold current over CC, and the unity-gain frequency is gm1 over CC. With the pair in weak inversion, their ratio is set by the fold current over the tail current, so 400 ns needs about 4 V/us and a 50 ns time constant together, that is, about 2.5 times the fold current with a mirror pole above the crossover at ss_rc_low. At the present gm1 the sigma(L - H) budget does not allow that mirror, and a slew boost must be one that the DAC edges do not trigger. The row stays unmet with its best figure, 956.5 ns at ss_cold on the final design (768.4 ns in attempt 6, which fails sigma(L - H), and 794.0 ns in attempt 8, which fails the top parasitic at ss_rc_low). The output stage stays class A, with 13 uA at tt.
+
+### Rows added
+
+`refbuf_step_settling` (`refbuf_step.settle_ns`, at most 400 ns at tt, ss_cold and ff_hot), `refbuf_gain` (`refbuf_loop.a0_db`, at least 66 dB) and six mismatch rows at the supply limits, `refbuf_mismatch_low_lv` to `refbuf_mismatch_high_hv`. signoff takes one value a sample for a sigma, so each level at each supply limit has its own figure (`l_minus_h_low_lv_mv` and so on) and its own row. `make redraw-check` no longer compares the buffer, because its sizes now differ from the generated netlist that it replaced, and that netlist was removed.
