@@ -13,6 +13,15 @@ Vicmp vdd icmp 0
 Vin in 0 DC {vin} AC 1
 xbuf vddbuf 0 in vrefl irbl refbuf
 
+* DAC L at code 32 with its top on the input and its guard on the bus, which
+* loads the bus with the guard ring's plates
+vrst rst 0 0
+vrstb rstb 0 {vdd}
+xdac vdd 0 vrefp vrefn vcm in vrefl rst rstb
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on on
++ thermdac
+
 * P array with every unit on the VREFL bus, tops held at VCM
 Vcm vcm 0 {vcm}
 Vrefh vrefh 0 {vin}
