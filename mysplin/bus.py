@@ -58,6 +58,28 @@ def trial_windows(rising, falling, sample):
     return trials
 
 
+def settled_after(time, values, start, stop, final, tolerance=TOLERANCE):
+    """Time from start after which values stay within tolerance of final up to stop"""
+    inside = (time >= start) & (time < stop)
+    if np.count_nonzero(inside) < 2 or time[-1] < stop:
+        raise ValueError(f"no samples between {start:.4e} s and {stop:.4e} s")
+    window_time = np.append(time[inside], stop)
+    window = np.append(values[inside], np.interp(stop, time, values))
+    away = np.abs(window - final) > tolerance
+    if not away.any():
+        return 0.0
+    last = np.flatnonzero(away)[-1]
+    if last + 1 >= len(window_time):
+        return stop - start
+    return window_time[last + 1] - start
+
+
+def settle_time(time, values, start, edge, tolerance=TOLERANCE):
+    """Time from start until values stay within tolerance of their level just before edge"""
+    end = edge - BEFORE_EDGE
+    return settled_after(time, values, start, end, float(np.interp(end, time, values)), tolerance)
+
+
 def trial_settling(time, values, start, strobe, end, tolerance=TOLERANCE):
     """(settling time from start, error at strobe) against the level just before end"""
     final_time = end - BEFORE_EDGE
@@ -65,19 +87,9 @@ def trial_settling(time, values, start, strobe, end, tolerance=TOLERANCE):
         raise ValueError(f"trial at {start:.4e} s has its strobe outside its hold")
     if time[0] > start or time[-1] < final_time:
         raise ValueError(f"no samples between {start:.4e} s and {final_time:.4e} s")
-    inside = (time >= start) & (time < strobe)
-    if np.count_nonzero(inside) < 2:
-        raise ValueError(f"no samples between {start:.4e} s and {strobe:.4e} s")
     final = float(np.interp(final_time, time, values))
     error = float(np.interp(strobe, time, values)) - final
-    window_time = np.append(time[inside], strobe)
-    away = np.abs(np.append(values[inside], final + error) - final) > tolerance
-    if not away.any():
-        return 0.0, error
-    last = np.flatnonzero(away)[-1]
-    if last + 1 >= len(window_time):
-        return strobe - start, error
-    return window_time[last + 1] - start, error
+    return settled_after(time, values, start, strobe, final, tolerance), error
 
 
 def conversion_settling(columns, supply):
