@@ -268,5 +268,58 @@ from the same review of the controller's benches and the model.
        settled.
      - Serious
      - As N12: the reference level is the bus at the end of the hold, half a
-       clock after the strobe, and the strobe error is a row of its own.
-     - As N12.
+       clock after the strobe, and the strobe error is a row of its own. The
+       output load now carries 13 uA at tt, so a rise slews at the same
+       Miller-limited 1.3 V/us as a fall at ss_cold. The unity-gain frequency
+       reached 2.35 MHz at ss_cold, short of 2.75 MHz (W2).
+     - As N12; ``refbuf_step`` for the 40-unit steps of the buffer alone.
+   * - N9
+     - The thermometer DAC's top parasitic is 0.213 % worst against 0.25 %
+       (47 fF of an 18.9 pF array), and the devices already take about 33 fF.
+       Straps over an 8 by 8 array, a 100 um run to the reset switch and the
+       buffer, and vias would add 14 fF to 20 fF, and a dummy ring joined to
+       TOP 10.7 pF.
+     - Serious
+     - The DAC drawn with TOP on the units' own top plates, minimum-width
+       straps and a short spine, the reset switch and the TOP port at the
+       array's edge, bottom plates routed under their own columns, supplies
+       and unit controls kept off TOP, and the units switched in a
+       centre-symmetric order whose centroids the layout script checks at
+       codes 8, 32 and 56.
+     - ``thermdac_parasitic`` and ``thermdac_breakpoint`` on the extracted
+       DAC at every corner and at the crossings; ``signoff/thermdac.toml``
+       with the planted fault ``thermdac_unit_swapped``.
+   * - W7
+     - The 36 dummies face 384 um of top-plate edge and would take 12 fF to
+       17 fF on a fixed net, and Magic extracts no fringe of a MIM plate.
+     - Serious
+     - Both plates of every dummy, and a metal4 guard in every gap between
+       plates, on GUARD, which the core ties to the buffer's output. The
+       guard's load on the bus (about 0.43 pF) is in ``refbuf_loop`` and
+       ``refbuf_step``, and the plate fringe that extraction omits is
+       estimated by hand in the design notes (at most 3 fF).
+     - As N9.
+   * - N13
+     - At ss_cold the bias sink for IRBL sat at 0.162 V against its 0.166 V
+       saturation voltage, and at ss with low resistors at 0.116 V against
+       0.207 V, so the buffer's current followed VDD. The fold source had
+       0.162 V against 0.185 V, and the open-loop gain was 64.7 dB at
+       ss_cold.
+     - Serious
+     - The buffer's PMOS mirror family at four times its W/L, so that the
+       IREF diode needs less voltage. The sink now has 0.31 V at ss_cold and
+       0.27 V at ss with low resistors, the fold source 0.20 V.
+     - Own rows ``refbuf_gain`` (at least 66 dB) and
+       ``refbuf_mismatch_*_lv`` and ``_hv`` at 1.62 V and 1.98 V, every
+       corner; the crossing runs.
+   * - W2
+     - A slew boost on the input stage leaves the last 50 mV to the quiescent
+       gm, and a second matched input device adds about 13 fF to the
+       thermometer top.
+     - Serious
+     - No input boost was kept: boosts gated by the fold nodes fire on every
+       DAC edge in either direction. The loop's unity-gain frequency rose
+       from 1.94 MHz to 2.35 MHz at ss_cold. The settling rows stay unmet
+       with their best figures and the analysis in the design notes.
+     - ``refbuf_step_settling`` and ``refbuf_settling``, both listed in
+       ``signoff/pending``.
