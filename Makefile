@@ -58,7 +58,7 @@ crossings: all
 
 # Drawn cells. Magic exits 0 even when its script fails, so the log is read.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-DRAWN := ota thermdac
+DRAWN := ota thermdac refbuf
 
 layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 
