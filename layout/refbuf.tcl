@@ -16,30 +16,32 @@ tech unlock *
 source [file join [file dirname [info script]] common.tcl]
 
 # Channels: base y and the track order of each
+# The two sides of the fold and of the mirror never take neighbouring tracks.
 set pitch 0.9
-array set channel_base {N 10.0 G 39.6 S2 60.5 Fc 86.0 Fd 113.9 Fa 141.8 Fb 168.0 E 201.2 C2 152.8 C 188.8}
+array set channel_base {N 10.0 K 52.0 G 39.6 S2 60.5 Fc 86.0 Fd 113.9 Fa 141.8 Fb 168.0 E 201.2 C 56.8 C2 72.8}
 array set channel_nets {
-    N  {VSS NB PC M X OUT TAIL F1 F2 S1 S2 Z}
+    N  {VSS M NB X PC F1 TAIL F2 OUT S1 Z S2}
+    K  {F1 VDD F2 M PC X}
     G  {TAIL IN OUT}
-    S2 {TAIL F1 F2}
-    Fc {VDD IREF F1A F2A F1 F2}
-    Fd {VDD IREF F1A F2A F1 F2}
+    S2 {F1 TAIL F2}
+    Fc {F1 VDD IREF F1A F2A F2}
+    Fd {F1 VDD IREF F1A F2A F2}
     Fa {VDD IREF F1A F2A}
     Fb {VDD IREF F1A F2A}
-    E  {VDD IREF NB PC F1 F2 M X OUT N1}
-    C2 {IREF VDD}
+    E  {VDD IREF NB PC OUT N1}
     C  {Z X}
+    C2 {IREF VDD}
 }
 set edge 123.5
 
 # Bias and mirror row
 set top 8.0
-mos MN1 nfet_01v8 4 8 1 44.5 $top N VSS NB NB
-mos MN2 nfet_01v8 2 8 1 54.4 $top N VSS PC NB
-mos MN3 nfet_01v8 2 8 4 64.3 $top N VSS TAIL NB
-mos MN6 nfet_01v8 4 5 1 99.1 $top N S1 M M
-mos MN7 nfet_01v8 4 5 1 106.0 $top N S2 X M
-mos MN8 nfet_01v8 6 1 2 112.9 $top N VSS OUT X
+mos MN6 nfet_01v8 4 5 1 44.5 $top N S1 M M
+mos MN7 nfet_01v8 4 5 1 51.4 $top N S2 X M
+mos MN8 nfet_01v8 6 1 2 58.3 $top N VSS OUT X
+mos MN1 nfet_01v8 4 8 1 62.5 $top N VSS NB NB
+mos MN2 nfet_01v8 2 8 1 72.4 $top N VSS PC NB
+mos MN3 nfet_01v8 2 8 4 82.3 $top N VSS TAIL NB
 tap p 41.0 117.0 [expr {$top + 0.9}] N VSS
 
 # Degeneration and zero resistors, terminals at the bottom into channel N
@@ -59,7 +61,7 @@ proc resistor {name w l x} {
     placed $name $x $cy
     return [list [expr {$res_bottom - 1.0}] [expr {$res_bottom + $l + 1.0}]]
 }
-proc res_x {k} { return [expr {2.0 + 3.5 * $k}] }
+proc res_x {k} { return [expr {-4.0 + 3.5 * $k}] }
 
 # Interleave RS1 and RS2 as D A B B A D, each side two 150 um segments
 set rs_pattern {D RS1 RS2 RS2 RS1 D}
@@ -104,8 +106,16 @@ via via1 [res_x 7] $low
 stub N Z [res_x 7] $low
 
 # Capacitors over the resistor column
-mim XCB 10 14.0 150.0 C2 IREF VDD
-mim XCC 28 14.0 186.0 C X Z
+mim XCC 28 8.0 54.0 C X Z
+mim XCB 10 8.0 70.0 C2 IREF VDD
+
+# Cascodes beside the pair, in a pocket of the PMOS well, so that the fold
+# and mirror nodes stay short
+set top 50.0
+mos MP5 pfet_01v8 4 1 1 48.0 $top K F1 M PC
+mos MP6 pfet_01v8 4 1 1 52.0 $top K F2 X PC
+tap n 45.5 56.0 [expr {$top + 0.9}] K VDD
+rect nwell 41.4 [expr {$top - 5.6}] 66.53 58.4
 
 # Input pair: unit cells of 14/7 in an isolated p-well on TAIL, two rows
 # that face each other with their gates, D A B B A D below and D B A A B D
@@ -194,6 +204,36 @@ rect nwell [expr {$dx2 - 1.03}] [expr {$dy1 - 0.4}] [expr {$dx2 + 0.4}] [expr {$
 # strip above and below, because the 20 um fingers are too long for one.
 set fold_x 44.5
 set fold_pitch 19.9
+
+# Place one fold unit with contacts on the middle fifth of its strips and
+# its drain taken out 0.75 um clear of the gate. Full strips would put about
+# 1.8 fF from gate to drain and 0.9 fF from drain to well on each unit, all
+# of it on the fold nodes.
+set fold_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+    w 20 l 18 nf 1 guard 0 topc 1 botc 0 diffcov 20 viasrc 20 viadrn 20]
+proc fold_unit {name x top chan snet dnet} {
+    global fold_cell
+    set span 18.29
+    set cy [expr {$top - 10.0}]
+    box 0 0 0 0
+    getcell $fold_cell child 0 0 parent [um [expr {$x + $span / 2.0}]] [um [expr {$cy + 0.18}]]
+    identify $name
+    placed $name [expr {$x + $span / 2.0}] $cy
+
+    # Source along its strip, drain beside it
+    via via1 $x $cy
+    stub $chan $snet $x $cy
+    set dx [expr {$x + $span}]
+    via via1 $dx $cy
+    rect metal2 $dx [expr {$cy - 0.13}] [expr {$dx + 0.75}] [expr {$cy + 0.13}]
+    stub $chan $dnet [expr {$dx + 0.75}] $cy
+
+    # Gate tied at the middle of its contact
+    set gx [expr {$x + $span / 2.0}]
+    set gy [expr {$top + 0.32}]
+    via via1 $gx $gy
+    stub $chan IREF $gx $gy
+}
 array set fold_nets {
     MP3  {VDD F1A}
     MP4  {VDD F2A}
@@ -205,7 +245,7 @@ proc fold_row {row pattern top} {
     set k 0
     foreach kind $pattern {
         lassign $fold_nets($kind) snet dnet
-        mos ${kind}_${row}$k pfet_01v8 20 18 1 [expr {$fold_x + $k * $fold_pitch}] $top F$row $snet $dnet IREF
+        fold_unit ${kind}_${row}$k [expr {$fold_x + $k * $fold_pitch}] $top F$row $snet $dnet
         incr k
     }
     tap n 42.0 122.0 [expr {$top + 0.9}] F$row VDD
@@ -222,19 +262,19 @@ mos MP2 pfet_01v8 0.42 10 1 44.5 $top E VDD PC PC
 mos MP0 pfet_01v8 8 6 1 56.4 $top E VDD IREF IREF
 mos MP1 pfet_01v8 16 9 1 64.3 $top E VDD N1 IREF
 mos MP1B pfet_01v8 16 9 1 75.2 $top E N1 NB IREF
-mos MP5 pfet_01v8 4 1 1 86.1 $top E F1 M PC
-mos MP6 pfet_01v8 4 1 1 89.0 $top E F2 X PC
-mos MP7 pfet_01v8 27 6 2 91.9 $top E VDD OUT IREF
-tap n 42.0 106.0 [expr {$top + 0.9}] E VDD
-tap n 42.0 106.0 [expr {$top - 27 - 1.07}] E VDD
+mos MP7 pfet_01v8 27 6 2 86.1 $top E VDD OUT IREF
+tap n 42.0 100.0 [expr {$top + 0.9}] E VDD
+tap n 42.0 100.0 [expr {$top - 27 - 1.07}] E VDD
 rect nwell 41.4 [expr {$dy2 - 1.03}] [expr {$dx2 + 0.4}] [expr {$top + 1.6}]
 
 # Metal4 trunks that join a net's tracks across channels
+# The fold and mirror nodes take their trunks beside the cascodes, where
+# their tracks are shortest, and F1 and F2 keep 3 um apart
 set trunk_xs {
-    Z 30.5 X 31.5 M 32.5 PC 33.5 NB 34.5 OUT 35.5 TAIL 36.5
-    F1 37.5 F2 38.5 F1A 39.5 F2A 40.5 IREF 41.5 VDD 42.5
+    Z 23.5 X 24.6 NB 25.7 PC 27.9 TAIL 29.0 OUT 30.1
+    F1A 38.9 F2A 40.0 IREF 41.1 VDD 42.2 M 46.5 F1 60.0 F2 63.0
 }
-trunks {N G S2 Fc Fd Fa Fb E C2 C} $trunk_xs
+trunks {N K G S2 Fc Fd Fa Fb E C C2} $trunk_xs
 
 # Run the guards beside IN to the edge, then draw IN at minimum width
 lappend reach(G,TAIL) [expr {$edge - 0.3}]
@@ -264,8 +304,8 @@ check_centroids "input pair" A_* B_*
 check_centroids "fold sources" MP3_* MP4_*
 check_centroids "fold cascade halves" MP3B_* MP4B_*
 check_centroids "degeneration resistors" RS1_* RS2_*
-check_mirror "mirror" 105.195 MN6 MN7
-check_mirror "cascodes" 88.195 MP5 MP6
+check_mirror "mirror" 50.595 MN6 MN7
+check_mirror "cascodes" 50.645 MP5 MP6
 
 # Extract a flat copy once and hold its device count under the ceiling
 set root [pwd]
