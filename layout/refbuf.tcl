@@ -16,16 +16,18 @@ tech unlock *
 source [file join [file dirname [info script]] common.tcl]
 
 # Channels: base y and the track order of each
-# The two sides of the fold and of the mirror never take neighbouring tracks.
+# The two sides of the fold and of the mirror never take neighbouring
+# tracks, and an empty slot (gap) keeps the fold nodes 1.8 um from the next
+# track, because their wiring sets the phase margin at ss with low resistors.
 set pitch 0.9
 array set channel_base {N 10.0 K 52.0 G 39.6 S2 60.5 Fc 86.0 Fd 113.9 Fa 141.8 Fb 168.0 E 201.2 C 56.8 C2 72.8}
 array set channel_nets {
-    N  {VSS M NB X PC F1 TAIL F2 OUT S1 Z S2}
+    N  {VSS M NB X PC F1 gap1 TAIL gap2 F2 OUT S1 Z S2}
     K  {F1 VDD F2 M PC X}
     G  {TAIL IN OUT}
-    S2 {F1 TAIL F2}
-    Fc {F1 VDD IREF F1A F2A F2}
-    Fd {F1 VDD IREF F1A F2A F2}
+    S2 {F1 gap1 TAIL gap2 F2}
+    Fc {VDD IREF F1A F2A F1 gap1 F2}
+    Fd {VDD IREF F1A F2A F1 gap1 F2}
     Fa {VDD IREF F1A F2A}
     Fb {VDD IREF F1A F2A}
     E  {VDD IREF NB PC OUT N1}
