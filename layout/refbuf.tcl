@@ -305,8 +305,9 @@ track_label IREF E 5
 check_centroids "input pair" A_* B_*
 check_centroids "fold sources" MP3_* MP4_*
 check_centroids "fold cascade halves" MP3B_* MP4B_*
+check_centroids "fold sides" MP3* MP4*
 check_centroids "degeneration resistors" RS1_* RS2_*
-check_mirror "mirror" 50.595 MN6 MN7
+check_mirror "mirror pair" 50.595 MN6 MN7
 check_mirror "cascodes" 50.645 MP5 MP6
 
 # Extract a flat copy once and hold its device count under the ceiling

@@ -438,3 +438,84 @@ At ss_cold the falling step of the final design takes about 50 ns of kick (TAIL 
 ### Rows added
 
 `refbuf_step_settling` (`refbuf_step.settle_ns`, at most 400 ns at tt, ss_cold and ff_hot), `refbuf_gain` (`refbuf_loop.a0_db`, at least 66 dB) and six mismatch rows at the supply limits, `refbuf_mismatch_low_lv` to `refbuf_mismatch_high_hv`. signoff takes one value a sample for a sigma, so each level at each supply limit has its own figure (`l_minus_h_low_lv_mv` and so on) and its own row. `make redraw-check` no longer compares the buffer, because its sizes now differ from the generated netlist that it replaced, and that netlist was removed.
+
+## Reference buffer layout
+
+The reference buffer is drawn by `layout/refbuf.tcl` as one cell that the core places twice, for buffer L and buffer H. The NMOS bias and mirror row lies along the bottom, the input pair above it in an isolated p-well, and the PMOS rows above the pair: the fold cascade halves (rows c and d), the fold sources at VDD (rows a and b), and at the top the IREF diode, the tail reference, the cascode-bias diode and the output load. The degeneration and zero resistors form a column at the left edge with the Miller capacitor and the decoupling capacitor over them. Each row has a channel of metal3 tracks, and metal4 trunks join a net's tracks across channels.
+
+| Group | Placement | Check in the script |
+|---|---|---|
+| Input pair MN4 (A), MN5 (B) | eight 14/7 units over two rows, D A B B A D below and D B A A B D above, with the end dummies on TAIL | `check_centroids` |
+| Fold sources MP3, MP4 and MP3B, MP4B | sixteen 20/18 units in four rows of four, MP3 MP4 MP4 MP3 over MP4 MP3 MP3 MP4, and the same for the cascade halves | `check_centroids` for each pair of rows and for the two sides |
+| Degeneration RS1, RS2 | two 150 um segments a side, D A B B A D, dummies shorted to VSS | `check_centroids` |
+| Mirror MN6, MN7 and cascodes MP5, MP6 | side by side | `check_mirror` |
+
+If you move a device of a matched group, the build stops with "centroid check failed:" or "mirror check failed:". The script also extracts a flat copy and stops when the device count passes its ceiling of 60, which was set before the cell was drawn.
+
+### Input wiring and its guard
+
+The pair sits in a p-well on deep n-well, tied to TAIL by tap strips above and below the rows, so every poly head and gate strap of the pair lies over a well that follows TOP. The lower row has its gate contacts at its top edge and the upper row is flipped, so that the two rows face each other with their gates. Only gate lines run between the rows: three metal3 tracks, TAIL, IN and OUT, with IN (0.3 um, minimum width) between the two nets that follow TOP. IN runs from the pair to the IN port at the right edge of the cell, and TAIL and OUT run beside it to the edge. Where IN crosses the well ring and leaves the cell, a metal2 plate on TAIL lies under it. Sources and drains leave the pair outward, away from the gate lines, so no drain track runs beside IN.
+
+The kit's device cell with full-length contacts puts about 1.2 fF of wiring between gate and drain in each 14 um unit (contact strips and first metal beside the gate). The pair units therefore carry contacts and first metal on the middle fifth of each strip only, and each drain is taken out 0.75 um clear of the gate. The same is done for the fold units, where full strips would add 1.8 fF from gate to drain and 0.9 fF from drain to well on each unit.
+
+| Coupling of IN in `build/extracted/refbuf.spice` (`signoff extract signoff/refbuf.toml refbuf`, capacitance only) | Value |
+|---|---|
+| to TAIL | 16.27 fF |
+| to OUT | 5.10 fF |
+| to F2, the drain of MN5 | 1.78 fF |
+| to VSS | 0.39 fF |
+| to VDD | 0.19 fF |
+| to S2, IREF, F1 and S1 together | 0.18 fF |
+
+Of the 23.9 fF on IN, 21.4 fF is to TAIL and OUT, which follow TOP and so do not scale the levels, and 2.5 fF is to nets that do not follow it. With the extracted buffer the top parasitic is lower than with the schematic buffer at every corner (table below). The cause was not traced.
+
+### Size and devices
+
+| Figure | Value | Source |
+|---|---|---|
+| Size | 130.47 um by 204.03 um (26620 um^2) | layout script, `signoff run signoff/refbuf.toml` |
+| Devices | 56 extracted against a ceiling of 60: 46 transistors (the 12 pair units among them), 8 resistor segments and 2 capacitors. The 4 pair dummies and 2 resistor dummies are dropped in LVS | layout script, LVS |
+| DRC | no errors in KLayout's deck or in Magic's full rules | `signoff run signoff/refbuf.toml` |
+| LVS | match | `signoff run signoff/refbuf.toml` |
+
+The cell's own row, `refbuf_cell_pm`, holds the loop phase margin of the buffer alone as a follower into 2 pF, fed 2 uA at IREF, at 0.6 V, 0.9 V and 1.2 V (`benches/refbuf_cell.sp`, limit 60 degrees). `signoff run signoff/refbuf.toml` gives 75.2 to 76.3 degrees at tt, 64.7 to 66.9 degrees at ss_cold and 70.8 to 71.4 degrees at ff_hot, and SIGNOFF PASS. The picture of the layout is `doc/refbuf_layout.png`, written by `make layout-png`.
+
+### Figures of the extracted buffer
+
+Every figure below comes from the extracted buffer, with the bias and fine arrays from their schematics and the extracted thermometer DACs and ota, in runs under `/work/runs/refbuf-layout`. The corners come from `signoff sim signoff/mysplin.toml refbuf_loop thermdac_levels --corner tt,ss_cold,ff_hot`, the crossings from `signoff sim signoff/crossings/mysplin.toml refbuf_loop thermdac_levels --corner ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high --samples 0`. Phase margin is the range over the three input levels and gain is the lowest of the three. The schematic figures in parentheses are those of "Final figures" in "Reference buffer headroom and settling".
+
+| Corner | `refbuf_pm` (deg) | `refbuf_gain` (dB) | `thermdac_parasitic` | `thermdac_breakpoint` |
+|---|---|---|---|---|
+| tt | 77.3 to 77.8 (81.5 to 81.9) | 81.9 (81.9) | 0.184 % (0.189 %) | 0.045 unit (0.046 unit) |
+| ss_cold | 77.4 to 78.7 (79.2 to 80.5) | 77.3 (77.1) | 0.172 % (0.178 %) | 0.042 unit (0.043 unit) |
+| ff_hot | 69.5 to 70.1 (76.5 to 77.2) | 81.3 (81.4) | 0.204 % (0.213 %) | 0.049 unit (0.052 unit) |
+| ss_cold_hv | 79.3 to 80.1 (81.4 to 82.2) | 76.7 (76.5) | 0.169 % (0.174 %) | 0.043 unit (0.044 unit) |
+| ff_hot_lv | 68.7 to 70.3 (74.7 to 76.0) | 82.1 (82.2) | 0.214 % (0.223 %) | 0.052 unit (0.056 unit) |
+| ss_rc_low | 60.4 to 64.3 (63.3 to 67.8) | 67.2 (67.0) | 0.236 % (0.245 %) | 0.059 unit (0.063 unit) |
+| ff_rc_high | 83.6 to 84.2 (86.4 to 86.9) | 90.8 (90.9) | 0.157 % (0.162 %) | 0.039 unit (0.039 unit) |
+
+The unity-gain frequency at ss_cold fell from 2.35 to 2.45 MHz on the schematic to 2.20 to 2.28 MHz. About 74 fF of the extracted wiring lies between the Miller capacitor's metal4 top-plate connection and its bottom plate, which adds about 5 % to CC.
+
+sigma(L - H) of 20 samples, `signoff sim signoff/mysplin.toml refbuf_offset --corner tt,ss_cold,ff_hot --samples 20`, in mV at each level and supply:
+
+| Corner | low | mid | high | low, 1.62 V | mid, 1.62 V | high, 1.62 V | low, 1.98 V | mid, 1.98 V | high, 1.98 V |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.521 | 0.515 | 0.512 | 0.526 | 0.521 | 0.517 | 0.516 | 0.511 | 0.508 |
+| ss_cold | 0.567 | 0.557 | 0.552 | 0.567 | 0.557 | 0.552 | 0.552 | 0.542 | 0.538 |
+| ff_hot | 0.495 | 0.491 | 0.489 | 0.503 | 0.499 | 0.497 | 0.495 | 0.491 | 0.489 |
+
+On the schematic the worst was 0.774 mV at ss_cold. The extracted netlist has one device a finger, each with its own mismatch draw, and a new set of draws, so the figure moves by more than its sampling error. Which of the two moved it was not traced.
+
+`refbuf_step` (`signoff sim signoff/mysplin.toml refbuf_step --corner tt,ss_cold,ff_hot`) settles the 40-unit steps, fall and rise, in 831.0 / 560.4 ns at tt, 1116.2 / 683.5 ns at ss_cold and 614.6 / 540.3 ns at ff_hot (schematic 726.6 / 624.9, 956.5 / 819.0 and 531.4 / 426.1 ns). `refbuf_step_settling` stays unmet, now at 1116.2 ns at ss_cold. The fall is slower with the lower unity-gain frequency.
+
+`signoff sim signoff/mysplin.toml convert --corner tt`, run alone with both buffers extracted, gives code error 0 in both conversions, `refbuf_settling` 1203.6 ns to 1207.7 ns (still unmet, as on the schematic) and a bus error at the strobes of 0.077 mV to 0.109 mV. It took 3 minutes 43 seconds.
+
+### Failures met
+
+**P-diffusion too far from a well tap.** Symptom: 15 LU.3 errors in Magic on the fold rows, and nwell.2a, hvi.5 and diff/tap.10 errors at their right end. Cause: a 20 um finger is more than 15 um long, so one tap strip above the row did not reach its lower part, and the tap strips ran 0.3 um past the well. Fix: a tap strip below every PMOS row as well, ending inside the well.
+
+**Drain wiring on the input.** Symptom: the first draft put 4.98 fF between IN and F2. Cause: the kit's device cell carries contacts and first metal the whole length of each strip beside the gate. Fix: contacts on the middle fifth of each strip and the drain taken out 0.75 um from the gate, which left 1.78 fF.
+
+**Phase margin lost at ss with low resistors.** Symptom: `refbuf_pm` read 53.4 degrees at ss_rc_low on the first layout (63.3 degrees on the schematic). Cause: the cascodes sat in the top row, so the fold nodes, the mirror node and X ran the whole 200 um height on metal4 trunks 0.6 um apart, which put 41 fF between F1 and F2 and 27 fF between the mirror node and X. The `refbuf_loop` deck of that run, rerun by hand at ss_rc_low with wiring capacitors taken out of the extracted netlist, gave 62.1 degrees with all of them removed, 58.5 degrees with only those on F1 and F2 removed, and 58.5 degrees with only those on the mirror and degeneration nodes removed. Fix: the cascodes moved to a pocket of the PMOS well beside the pair, the mirror to the left end of the bias row, the capacitors to the foot of the resistor column, the fold and mirror trunks beside the cascodes with F1 and F2 3 um apart, an empty track slot beside each fold node, and partial contacts on the fold units. The margin is now 60.4 degrees there.
+
+**Gate shorted to the fold nodes in a draft.** Symptom: LVS found IREF joined to F1 and F2. Cause: a fold unit's drain, taken out 0.75 um to the right, landed 0.26 um from the next unit's gate via at its left. Fix: each fold unit's gate is tied at the middle of its contact.
