@@ -80,8 +80,8 @@ Other targets run outside CI and write their results under `build/`:
 
 | Target | What it does |
 |---|---|
-| `make layout` | Draws the ota core and the thermometer DAC from `layout/ota.tcl` and `layout/thermdac.tcl` into `build/layout/` (part of `make all`), and prints their centroid checks and the DAC's extracted device count |
-| `make layout-png` | Renews `doc/ota_layout.png` and `doc/thermdac_layout.png` from those layouts |
+| `make layout` | Draws the ota core, the thermometer DAC and the reference buffer from `layout/ota.tcl`, `layout/thermdac.tcl` and `layout/refbuf.tcl` into `build/layout/` (part of `make all`), and prints their centroid and mirror checks and the extracted device counts of the DAC and the buffer |
+| `make layout-png` | Renews `doc/ota_layout.png`, `doc/thermdac_layout.png` and `doc/refbuf_layout.png` from those layouts |
 | `make redraw-check` | Compares each hand-drawn leaf schematic in netgen with the netlist of the generated schematic it replaced (`tests/cases/<cell>_generated.spice`) |
 | `make crossings` | Runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (`signoff/crossings/mysplin.toml`) |
 
