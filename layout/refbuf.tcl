@@ -1,8 +1,8 @@
 # Reference buffer layout
 
 # Rows of devices, each with a channel of metal3 tracks, and metal4 trunks
-# left of the rows. The degeneration resistors and both capacitors form a
-# column at the left edge. Lengths are in um.
+# that join a net's tracks across channels. The degeneration resistors and
+# both capacitors form a column at the left edge. Lengths are in um.
 
 set out build/layout/refbuf.gds
 set device_ceiling 60
@@ -46,7 +46,9 @@ mos MN2 nfet_01v8 2 8 1 72.4 $top N VSS PC NB
 mos MN3 nfet_01v8 2 8 4 82.3 $top N VSS TAIL NB
 tap p 41.0 117.0 [expr {$top + 0.9}] N VSS
 
-# Degeneration and zero resistors, terminals at the bottom into channel N
+# Degeneration and zero resistors, terminals at the bottom into channel N.
+# The kit has no generator of its own for 1 um wide high-resistance poly, so
+# the 0.35 um generator draws it at w = 1, which extracts as res_high_po.
 set res_bottom 23.0
 set res_cells {}
 proc resistor {name w l x} {
