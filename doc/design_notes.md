@@ -456,7 +456,7 @@ If you move a device of a matched group, the build stops with "centroid check fa
 
 The pair sits in a p-well on deep n-well, tied to TAIL by tap strips above and below the rows, so every poly head and gate strap of the pair lies over a well that follows TOP. The lower row has its gate contacts at its top edge and the upper row is flipped, so that the two rows face each other with their gates. Only gate lines run between the rows: three metal3 tracks, TAIL, IN and OUT, with IN (0.3 um, minimum width) between the two nets that follow TOP. IN runs from the pair to the IN port at the right edge of the cell, and TAIL and OUT run beside it to the edge. Where IN crosses the well ring and leaves the cell, a metal2 plate on TAIL lies under it. Sources and drains leave the pair outward, away from the gate lines, so no drain track runs beside IN.
 
-The kit's device cell with full-length contacts puts about 1.2 fF of wiring between gate and drain in each 14 um unit (contact strips and first metal beside the gate). The pair units therefore carry contacts and first metal on the middle fifth of each strip only, and each drain is taken out 0.75 um clear of the gate. The same is done for the fold units, where full strips would add 1.8 fF from gate to drain and 0.9 fF from drain to well on each unit.
+The kit's device cell with full-length contacts puts about 1.2 fF of wiring between gate and drain in each 14 um unit (contact strips and first metal beside the gate), as a scratch extraction of the kit cell alone in Magic shows. The pair units therefore carry contacts and first metal on the middle fifth of each strip only, and each drain is taken out 0.75 um clear of the gate. The same is done for the fold units, where full strips would add 1.8 fF from gate to drain and 0.9 fF from drain to well on each unit.
 
 | Coupling of IN in `build/extracted/refbuf.spice` (`signoff extract signoff/refbuf.toml refbuf`, capacitance only) | Value |
 |---|---|
