@@ -342,7 +342,7 @@ The rows below come from `signoff sim signoff/mysplin.toml thermdac_levels` and 
 | ff_hot_lv | 0.198 % | 0.048 unit | not run |
 | ff_rc_high | 0.146 % | 0.036 unit | not run |
 
-The limits are 0.25 % and 0.1 unit. One `convert` run at tt on the extracted DACs (`signoff sim signoff/mysplin.toml convert --corner tt`, run alone) gave code error 0 and a bus settling figure of 474 ns to 493 ns, against 476 ns to 478 ns in the same run with the DACs' schematic, so the `refbuf_settling` row stays open. The guard's 0.43 pF on each bus is the likely cause of the difference, which was not run apart. The run took 164.6 s of ngspice time against 157.6 s with the schematic, 4.5 % more. The model bench at tt on the extracted DACs (`signoff sim signoff/mysplin.toml model --corner tt`, on two cores) gave `code_diff` 0, DNL of -0.05 to 0.07 LSB, INL of -0.105 to 0.055 LSB and an SNDR of 31.7 dB, in 384 s of CPU time.
+The limits are 0.25 % and 0.1 unit. One `convert` run at tt on the extracted DACs (`signoff sim signoff/mysplin.toml convert --corner tt`, run alone) gave code error 0 and a bus settling figure of 474 ns to 493 ns, against 476 ns to 478 ns in the same run with the DACs' schematic (both read with the former half-clock window, before "Settling figure cut off by its window"), so the `refbuf_settling` row stays open. The guard's 0.43 pF on each bus is the likely cause of the difference, which was not run apart. The run took 164.6 s of ngspice time against 157.6 s with the schematic, 4.5 % more. The model bench at tt on the extracted DACs (`signoff sim signoff/mysplin.toml model --corner tt`, on two cores) gave `code_diff` 0, DNL of -0.05 to 0.07 LSB, INL of -0.105 to 0.055 LSB and an SNDR of 31.7 dB, in 384 s of CPU time.
 
 **Unit capacitance.** An ngspice AC run of one cap_mim_m3_1 of 12 um by 12 um at tt gives 295.9 fF, and the kit's parameters give 258.3 fF with low and 334.2 fF with high capacitors. The extracted unit carries another 12.6 fF to 12.8 fF between the metal4 of its top contact and its own bottom plate (4.3 % at tt, 4.9 % with low capacitors). Magic counts it although the capm plate, which lies between them and is tied to the metal4, screens that field in silicon. It is equal in every unit within 0.23 fF (0.08 % of a unit), so the ratios hold, but the extracted array is too large by that share, and the parasitic figures above read low by the same factor. Corrected, the worst figures are 0.176 % at tt, 0.198 % at ff_hot and 0.219 % at ss_rc_low.
 
@@ -393,7 +393,7 @@ Schematic, `signoff sim` at each corner (`refbuf_loop`, `refbuf_step`, `thermdac
 | ss_rc_low | 463.3 / 488.0 ns | 4.82 to 5.09 MHz | 63.3 to 67.8 deg | 67.0 dB | 27.0 uA | not run | 0.245 % | 0.063 unit |
 | ff_rc_high | 1048.5 / 949.0 ns | 2.02 to 2.07 MHz | 86.4 to 86.9 deg | 90.9 dB | 17.8 uA | not run | 0.162 % | 0.039 unit |
 
-`convert` at ss_cold (`signoff sim signoff/mysplin.toml convert --corner ss_cold`, schematic blocks, extracted ota) gives code error 0 in both conversions on the final design, and its windowed `bus_settle_ns` still reads 498.1 ns.
+`convert` at ss_cold (`signoff sim signoff/mysplin.toml convert --corner ss_cold`, schematic blocks, extracted ota) gives code error 0 in both conversions on the final design, and its `bus_settle_ns`, still read with the former half-clock window in that run, 498.1 ns.
 
 The current is that of one buffer from its own supply, the 2 uA of its IREF diode included. Two buffers draw about 9 uA more than before at tt, about 17 uW, which puts the converter near 219 uW against the 350 uW limit (an estimate from the 202 uW of the last power run; the power bench was not run again).
 
