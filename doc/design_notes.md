@@ -248,26 +248,30 @@ An earlier run of the same target was stopped after 122 samples to free the mach
 
 ## Crossing runs
 
-`make crossings` runs each block's shortest bench once, outside CI, at four crossings of the specification's ranges: ss at -40 C and 1.98 V (ss_cold_hv), ff at 85 C and 1.62 V (ff_hot_lv), ss at -40 C and 1.62 V with res and cap low (ss_rc_low), and ff at 85 C and 1.98 V with res and cap high (ff_rc_high). Mismatch benches run two fixed-seed samples. The ota is the extracted layout and every other block is the schematic. The table is the last run, on the committed design, after the buffer's zero resistor was lengthened. An earlier run of the same target had found `refbuf_pm` at 57.2 degrees at ss_rc_low, which is mended above.
+`make crossings` runs each block's shortest bench once, outside CI, at four crossings of the specification's ranges: ss at -40 C and 1.98 V (ss_cold_hv), ff at 85 C and 1.62 V (ff_hot_lv), ss at -40 C and 1.62 V with res and cap low (ss_rc_low), and ff at 85 C and 1.98 V with res and cap high (ff_rc_high). Mismatch benches run two fixed-seed samples. The table is the run of 2026-12-23 on the drawn reference path: the ota, both thermometer DACs and both buffers are extracted layouts (the ota in its matched layout), and the bias, gain network, fine arrays and comparator are schematics. It took 5.3 minutes of wall time with eight runs at a time. An earlier run, with only the ota drawn, had found `refbuf_pm` at 57.2 degrees at ss_rc_low, which was mended by a longer zero resistor, and the buffer's later rework for headroom moved that margin again.
 
 | Block | Bench and figure | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high | Limit |
 |---|---|---|---|---|---|---|
 | bias | `bias_ramp` slow over fast ramp, and each over live | 1.00 | 1.00 | 1.00 | 1.00 | 0.9 to 1.1 |
 | bias | `bias_ramp` ota current | 1.66 uA | 2.56 uA | 2.52 uA | 1.61 uA | none |
-| ota | `ota_loop` differential phase margin | 76.6 deg | 69.7 deg | 73.4 deg | 74.5 deg | 60 deg |
-| ota | `ota_loop` common-mode phase margin | 77.1 deg | 62.6 deg | 71.2 deg | 69.6 deg | 55 deg |
+| ota | `ota_loop` differential phase margin | 76.4 deg | 69.5 deg | 73.2 deg | 74.3 deg | 60 deg |
+| ota | `ota_loop` common-mode phase margin | 76.9 deg | 62.4 deg | 70.9 deg | 69.3 deg | 55 deg |
 | ota, gainnet | `ota_step` settling to 1 mV | 577 ns | 343 ns | 335 ns | 653 ns | 1000 ns |
-| ota | `ota_psrr` at 100 kHz, worst of 2 samples | 82.9 dB | 87.6 dB | 91.3 dB | 90.2 dB | 50 dB |
-| refbuf | `refbuf_loop` phase margin | 76.0 deg | 69.4 deg | 63.0 deg | 81.6 deg | 60 deg |
-| thermdac | `thermdac_levels` top parasitic | 0.174 % | 0.220 % | 0.233 % | 0.162 % | 0.25 % |
-| thermdac | `thermdac_levels` breakpoint error | 0.044 unit | 0.055 unit | 0.057 unit | 0.039 unit | 0.1 unit |
-| comparator | `offset` trimmed, worst of 2 samples | -0.46 mV | -0.45 mV | 0.55 mV | -0.15 mV | 1.5 mV |
-| comparator | `offset` at the ends of the range | -0.82 mV | -0.57 mV | 0.45 mV | -0.39 mV | 1.5 mV |
-| comparator | `offset` held at 1.62 V and 1.98 V | -0.33 mV | 0.42 mV | 0.67 mV | -0.33 mV | 1.5 mV |
-| comparator | `offset` trim step at x | 0.93 mV | 0.99 mV | 1.07 mV | 0.88 mV | 1.6 mV |
-| finedac, whole converter | `convert` code error, map 8/28/56 | 0 | 0 | 0 | 0 | 1 LSB |
+| ota | `ota_psrr` at 100 kHz, worst of 2 samples | 71.3 dB | 76.5 dB | 76.8 dB | 71.1 dB | 50 dB |
+| ota | `ota_psrr` at 1 MHz (stretch), worst of 2 samples | 51.7 dB | 56.1 dB | 56.9 dB | 50.8 dB | 50 dB |
+| refbuf | `refbuf_loop` phase margin, worst level | 79.3 deg | 68.7 deg | 60.4 deg | 83.6 deg | 60 deg |
+| refbuf | `refbuf_loop` open-loop gain, worst level | 76.7 dB | 82.1 dB | 67.2 dB | 90.8 dB | 66 dB |
+| thermdac, refbuf | `thermdac_levels` top parasitic | 0.169 % | 0.214 % | 0.236 % | 0.157 % | 0.25 % |
+| thermdac, refbuf | `thermdac_levels` breakpoint error | 0.043 unit | 0.052 unit | 0.059 unit | 0.039 unit | 0.1 unit |
+| comparator | `offset` trimmed, worst of 2 samples | -0.24 mV | -0.53 mV | -0.35 mV | 0.18 mV | 1.5 mV |
+| comparator | `offset` at the ends of the range | -0.38 mV | -0.46 mV | -0.69 mV | 0.62 mV | 1.5 mV |
+| comparator | `offset` held at 1.62 V and 1.98 V | -0.36 mV | -0.66 mV | -0.72 mV | 0.30 mV | 1.5 mV |
+| comparator | `offset` trim step at x | 0.93 mV | 1.00 mV | 1.07 mV | 0.87 mV | 1.6 mV |
+| finedac, whole converter | `convert` code error, maps 8/48/56 and 8/16/56 | 0 | 0 | 0 | 0 | 1 LSB |
+| refbuf, whole converter | `convert` bus settling to each strobe (unmet, pending) | 1242 ns | 1210 ns | 1125 ns | 1264 ns | 400 ns |
+| refbuf, whole converter | `convert` bus error at the strobes | -0.11 mV | 0.04 mV | 0.03 mV | 0.06 mV | 0.5 mV |
 
-The run took 11 minutes of wall time on 3 cores. At ff_rc_high the ota's settling (653 ns) and at ss_rc_low the buffer's phase margin (63 degrees) have the least room. Every row also stands in `signoff/crossings/mysplin.toml`, which `make crossings` judges.
+Every row is met except the bus settling, which misses at every corner as well and stays in `signoff/pending`, so the target exits with an error. The buffer's phase margin at ss_rc_low has the least room: 60.4 degrees on the extracted cell against 63.3 degrees on its schematic, because the drawn wiring adds capacitance on the fold and mirror nodes (see "Reference buffer layout"). With every wiring capacitor removed the extracted netlist gives about 62 degrees there, so the layout can win back at most about 2 degrees. The top parasitic at ss_rc_low reads 0.236 % as extracted, but by hand it is about 0.248 % once the 12.7 fF that Magic puts between each unit's top contact and its own bottom plate is taken out of the array (4.9 % of a unit with low capacitors), and 0.254 % to 0.266 % with 1 fF to 3 fF of the plate fringe that Magic does not extract (see "Thermometer DAC layout"). That estimate misses the 0.25 % at this crossing, so it is listed in `signoff/pending`. At the three sign-off corners the same correction gives at most 0.232 % (ff_hot). Every row also stands in `signoff/crossings/mysplin.toml`, which `make crossings` judges.
 
 ## Real-number model
 
