@@ -82,7 +82,7 @@ Other targets run outside CI and write their results under `build/`:
 |---|---|
 | `make layout` | Draws the ota core, the thermometer DAC and the reference buffer from `layout/ota.tcl`, `layout/thermdac.tcl` and `layout/refbuf.tcl` into `build/layout/` (part of `make all`), and prints their centroid and mirror checks and the extracted device counts of the DAC and the buffer |
 | `make layout-png` | Renews `doc/ota_layout.png`, `doc/thermdac_layout.png` and `doc/refbuf_layout.png` from those layouts |
-| `make redraw-check` | Compares each hand-drawn leaf schematic in netgen with the netlist of the generated schematic it replaced (`tests/cases/<cell>_generated.spice`) |
+| `make redraw-check` | Compares each hand-drawn leaf schematic but the reference buffer, whose sizes have changed since, in netgen with the netlist of the generated schematic it replaced (`tests/cases/<cell>_generated.spice`) |
 | `make crossings` | Runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (`signoff/crossings/mysplin.toml`) |
 
 ## Real-number model
@@ -131,8 +131,8 @@ The noise figures are estimates from `.noise`, printed at x as `noise_driver_x_m
 | signoff | The project's sign-off command. It runs every bench at every corner and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. |
 | ngspice 45 with XSPICE d_cosim | Every bench, with the controller co-simulated in Icarus Verilog |
 | xschem | Netlists the leaf cells |
-| Magic and netgen | Draw and extract the ota core, and compare netlists |
-| KLayout | DRC of the ota core and its picture |
+| Magic and netgen | Draw and extract the ota core, the thermometer DAC and the reference buffer, and compare netlists |
+| KLayout | DRC of the drawn cells and their pictures |
 | Icarus Verilog | Compiles the controller for d_cosim and runs the logic testbench |
 | OpenROAD flow scripts, Yosys and OpenSTA | Take the controller through the stock sky130hd flow (`$FLOW_HOME`) and time and power its routed netlist |
 | sky130A | Device models and sky130_fd_sc_hd cells, under `$PDK_ROOT` |
@@ -161,11 +161,11 @@ A map is legal when B1 ≥ 8, B2 − B1 ≥ 8, B3 − B2 ≥ 8 and B3 ≤ 56.
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf schematics and symbols, every one drawn by hand |
-| `layout/` | Magic Tcl script of the ota core and the script of its picture |
+| `layout/` | Magic Tcl scripts of the ota core, the thermometer DAC and the reference buffer, the helpers that they share (`common.tcl`), and the script of their pictures |
 | `spice/` | Driver, core and the `mysplin` top level, hand-written |
 | `rtl/` | Controller, its d_cosim wrapper, and the real-number model with its converter view |
 | `benches/` | ngspice decks, their shared fixture, the offset trim search, the logic testbench and the flow bench with its configuration in `benches/flow/` |
 | `mysplin/` | Python measurements |
 | `tests/` | Tests of the measurements, with planted faults in `tests/faults` |
-| `signoff/` | Sign-off configurations (`mysplin.toml` for the converter, `ota.toml` for the drawn ota), the copied limits, the crossing configuration and the pending list |
-| `doc/` | Datasheet and its plots, design review table, design notes and the layout picture |
+| `signoff/` | Sign-off configurations (`mysplin.toml` for the converter, `ota.toml`, `thermdac.toml` and `refbuf.toml` for the drawn cells), the copied limits, the crossing configuration and the pending list |
+| `doc/` | Datasheet and its plots, design review table, design notes and the layout pictures |
