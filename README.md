@@ -15,42 +15,46 @@ controller --> sky130_fd_sc_hd drivers --> every switch <-----------------------
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of CI (`.ci/run` in a fresh clone of commit 7840d86, 2026-12-23; the commits after it change only documents and `signoff/pending`). Worst means the worst value over the corners tt, ss_cold and ff_hot, and over 20 fixed-seed mismatch samples where a row has them. The View column says which netlist of the ota the run used. The ota is drawn (`layout/ota.tcl`, 93.72 um by 110.56 um, 10394 um^2) and every bench that holds it simulates its extracted layout with wire capacitance. Every other block is simulated from its schematic netlist with estimated loads on the wires between blocks. Note that signoff prints "met on the schematic" for these rows too, because the other blocks are schematics. The model rows come from the same CI run, and the model's parameters from its block runs of the same netlists at each corner.
+Every figure below comes from the whole `signoff run` of CI (`.ci/run` in a fresh clone of commit 481e31e, 2026-12-23; the commits after it change only documents and `signoff/pending`). Worst means the worst value over the corners tt, ss_cold and ff_hot, and over 20 fixed-seed mismatch samples where a row has them. Three cells are drawn, and every bench that holds them simulates their extracted layouts with wire capacitance: the ota core (`layout/ota.tcl`, 105.40 um by 110.56 um, 11674 um^2), the thermometer DAC (`layout/thermdac.tcl`, 155.60 um by 162.20 um, 25238 um^2, placed twice) and the reference buffer (`layout/refbuf.tcl`, 130.47 um by 204.03 um, 26620 um^2, placed twice). The bias, gain network, fine arrays and comparator are simulated from their schematic netlists, with estimated loads on the wires between blocks. Note that signoff prints "met on the schematic" for every row of `signoff/mysplin.toml`, because some of its blocks are schematics, so the View column says which netlists a row used. The model rows come from the same CI run, and the model's parameters from its block runs of the same netlists at each corner.
 
 | Figure | Worst | Limit | Bench | Corners | View |
 |---|---|---|---|---|---|
-| Code error, record of 8 conversions across every segment with a map change | 0 LSB | ±1 LSB | record | tt | extracted ota |
-| Code error, three DC inputs in linear mode | 0 LSB | ±1 LSB | dc_linear | all | extracted ota |
-| Code error, three DC inputs in map 16/24/32 | 0 LSB | ±1 LSB | dc_pwl | all | extracted ota |
-| Code error, both end segments of map 8/28/56 | 0 LSB | ±1 LSB | convert | all | extracted ota |
-| Offset at x after trim | -0.51 mV | ±1.5 mV | offset | all, 20 samples | extracted ota |
-| Offset at x at trim code 32 (printed) | -8.1 to 13.6 mV | none | offset | all, 20 samples | extracted ota |
-| Offset sigma at x at trim code 32 | 5.28 mV | 12 mV | offset | all, 20 samples | extracted ota |
+| Code error, record of 8 conversions across every segment with a map change | 0 LSB | ±1 LSB | record | tt | drawn cells extracted |
+| Code error, three DC inputs in linear mode | 0 LSB | ±1 LSB | dc_linear | all | drawn cells extracted |
+| Code error, three DC inputs in map 16/24/32 | 0 LSB | ±1 LSB | dc_pwl | all | drawn cells extracted |
+| Code error, maps 8/48/56 and 8/16/56 (40-unit steps of DAC L) | 0 LSB | ±1 LSB | convert | all | drawn cells extracted |
+| Offset at x after trim | -0.53 mV | ±1.5 mV | offset | all, 20 samples | extracted ota |
+| Offset at x at trim code 32 (printed) | -8.4 to 9.1 mV | none | offset | all, 20 samples | extracted ota |
+| Offset sigma at x at trim code 32 | 4.18 mV | 12 mV | offset | all, 20 samples | extracted ota |
 | Trim step at x | 0.88 to 1.01 mV | 1.6 mV | offset | all, 20 samples | extracted ota |
-| Offset at x = ±0.7 V with the code trimmed at x = 0 | -0.83 mV | ±1.5 mV | offset | all, 20 samples | extracted ota |
-| Offset at x = 0 held at 1.62 V and 1.98 V (open) | 1.73 mV | ±1.5 mV | offset | all, 20 samples | extracted ota |
-| Code shift under 63 to 85 mVpp supply ripple with 1 ns edges, trim code 8 | 0 LSB | ±1 LSB | ripple | all | extracted ota |
-| Rippled supply range | 1.625 V to 1.970 V | 1.62 V to 1.98 V | ripple | all | extracted ota |
-| Bias current, slow ramp over fast ramp, and each over the live operating point | 1.00 | 0.9 to 1.1 | startup | all | extracted ota |
-| Clocks from conversion start to VALID | 15 | 16 | startup | all | extracted ota |
-| Total power, references and the routed controller included | 202 uW | 350 uW | power | tt | extracted ota |
-| Driver differential phase margin | 69.2 deg | 60 deg | ota_loop | all | extracted ota |
-| Driver common-mode phase margin | 63.7 deg | 55 deg | ota_loop | all | extracted ota |
-| Driver settling to 1 mV of a 1.6 V step | 650 ns | 1000 ns | ota_step | all | extracted ota |
-| Driver PSRR at 100 kHz | 61.3 dB | 50 dB | ota_psrr | all, 20 samples | extracted ota |
-| Driver PSRR at 1 MHz (stretch, unmet) | 42.4 dB | 50 dB | ota_psrr | all, 20 samples | extracted ota |
+| Offset at x = ±0.7 V with the code trimmed at x = 0 | 0.95 mV | ±1.5 mV | offset | all, 20 samples | extracted ota |
+| Offset at x = 0 held at 1.62 V and 1.98 V (open) | 1.96 mV | ±1.5 mV | offset | all, 20 samples | extracted ota |
+| Code shift under 61 to 83 mVpp supply ripple with 1 ns edges, trim code 8 | 0 LSB | ±1 LSB | ripple | all | drawn cells extracted |
+| Rippled supply range | 1.625 V to 1.969 V | 1.62 V to 1.98 V | ripple | all | drawn cells extracted |
+| Bias current, slow ramp over fast ramp, and each over the live operating point | 1.00 | 0.9 to 1.1 | startup | all | drawn cells extracted |
+| Clocks from conversion start to VALID | 15 | 16 | startup | all | drawn cells extracted |
+| Total power, references and the routed controller included | 218 uW | 350 uW | power | tt | drawn cells extracted |
+| Driver differential phase margin | 68.9 deg | 60 deg | ota_loop | all | extracted ota |
+| Driver common-mode phase margin | 63.4 deg | 55 deg | ota_loop | all | extracted ota |
+| Driver settling to 1 mV of a 1.6 V step | 651 ns | 1000 ns | ota_step | all | extracted ota |
+| Driver PSRR at 100 kHz | 65.3 dB | 50 dB | ota_psrr | all, 20 samples | extracted ota |
+| Driver PSRR at 1 MHz (stretch, unmet) | 46.8 dB | 50 dB | ota_psrr | all, 20 samples | extracted ota |
 | Ota open-loop DC gain, alone (`signoff/ota.toml`) | 75.8 dB | 70 dB | ota_open | all | extracted ota |
-| Ota area | 10394 um^2 | none | drawn layout | | layout |
-| Reference buffer phase margin with the P array | 69.2 deg | 60 deg | refbuf_loop | all | schematic |
-| Bus settling to 0.5 mV within the half clock after each trial (open) | 498 ns | 400 ns | convert | all | extracted ota |
-| Buffer L minus H offset, sigma at 0.6 V, 0.9 V and 1.2 V | 0.69 mV | 0.8 mV | refbuf_offset | all, 20 samples | schematic |
-| Thermometer DAC top-plate parasitic share | 0.213 % | 0.25 % | thermdac_levels | all | schematic |
-| Thermometer DAC level error at codes 8, 32 and 56 | 0.052 unit | 0.1 unit | thermdac_levels | all | schematic |
-| Model DNL, linear-mode ramp of about 100 hits a code | -0.08 to 0.08 LSB | ±0.5 LSB | model | all | model |
-| Model INL against the transfer function, same ramp | -0.145 LSB | ±0.75 LSB | model | all | model |
+| Reference buffer phase margin with the P array and the DAC guard | 69.5 deg | 60 deg | refbuf_loop | all | extracted buffer and DAC |
+| Reference buffer open-loop gain | 77.3 dB | 66 dB | refbuf_loop | all | extracted buffer and DAC |
+| Reference buffer phase margin, alone into 2 pF (`signoff/refbuf.toml`) | 64.7 deg | 60 deg | refbuf_cell | all | extracted buffer |
+| Buffer L minus H offset, sigma at 0.6 V, 0.9 V and 1.2 V, and at 1.62 V and 1.98 V | 0.567 mV | 0.8 mV | refbuf_offset | all, 20 samples | extracted buffer |
+| Bus settling to 0.5 mV before each strobe, 40-unit steps included (open) | 1265 ns | 400 ns | convert | all | drawn cells extracted |
+| Bus error at each strobe | 0.18 mV | ±0.5 mV | convert | all | drawn cells extracted |
+| Buffer L settling after 40-unit steps of DAC L (open) | 1116 ns | 400 ns | refbuf_step | all | extracted buffer and DAC |
+| Thermometer DAC top-plate parasitic share, buffer input included | 0.204 % | 0.25 % | thermdac_levels | all | extracted buffer and DAC |
+| Thermometer DAC level error at codes 8, 32 and 56 | 0.049 unit | 0.1 unit | thermdac_levels | all | extracted buffer and DAC |
+| Thermometer DAC alone, top parasitic and level error (`signoff/thermdac.toml`) | 0.037 %, 0.011 unit | 0.25 %, 0.1 unit | thermdac_cell | all | extracted DAC |
+| Model DNL, linear-mode ramp of about 100 hits a code | -0.08 to 0.09 LSB | ±0.5 LSB | model | all | model |
+| Model INL against the transfer function, same ramp | -0.135 LSB | ±0.75 LSB | model | all | model |
 | Model SNDR, sine filling segment 1 of map 24/32/40 (stretch) | 31.67 dB | 29 dB | model | all | model |
-| Model code minus transistor code, three inputs of map 8/28/56 | 0 | ±1 code | model | all | model, extracted ota |
-| Noise at x, estimate from `.noise` of the driver and the preamp (printed) | 0.46 to 0.58 mV rms | none | model | all | extracted ota, schematic preamp |
+| Model code minus transistor code, three inputs of map 8/28/56 | 0 | ±1 code | model | all | model, drawn cells extracted |
+| Noise at x, estimate from `.noise` of the driver and the preamp (printed) | 0.46 to 0.59 mV rms | none | model | all | extracted ota, schematic preamp |
 | Logic bench failures, 10032 checks of codes, maps, resets and release latency | 0 | 0 | logic | none | RTL and ideal model |
 | Outputs unknown after reset | 0 | 0 | logic | none | RTL |
 | Routing and antenna violations of the controller | 0 | 0 | flow | none | routed netlist |
@@ -58,7 +62,7 @@ Every figure below comes from the whole `signoff run` of CI (`.ci/run` in a fres
 | Flip-flops that RST_N reaches directly (printed) | 2 | none | flow | none | routed netlist |
 | Controller power at tt, input activity 0.1 (printed) | 11.3 uW | none | flow | tt | routed netlist |
 
-The co-simulated controller draws no current, so the power bench adds the routed controller's 11.3 uW from the flow bench, which fails if its own figure grows past that by 10 %. The ota's open-loop gain is 75.8 dB alone, and 67.1 dB at ff_hot with the gain network as its load (extracted, a run recorded in `doc/design_notes.md`). The loop and settling rows include that load. The rows that are still open stand in `signoff/pending` with their reasons.
+The co-simulated controller draws no current, so the power bench adds the routed controller's 11.3 uW from the flow bench, which fails if its own figure grows past that by 10 %. The ota's open-loop gain is 75.8 dB alone, and 67.1 dB at ff_hot with the gain network as its load (extracted first layout, a run recorded in `doc/design_notes.md`). The loop and settling rows include that load. Each drawn cell's own configuration prints SIGNOFF PASS, with zero DRC errors and an LVS match. The rows that are still open stand in `signoff/pending` with their reasons.
 
 ## Quick start
 

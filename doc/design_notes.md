@@ -293,24 +293,25 @@ The model bench took 502 s of CPU time at tt, 488 s at ss_cold and 464 s at ff_h
 
 **KLU solver tried and dropped.** `option klu` made `convert` at tt about 15 % faster in a side-by-side pair of runs (169 s against 199 s, same codes), but in CI with eight runs at once the converter benches were no faster, and ngspice refuses `.noise` with KLU ("Noise simulation is not (yet) supported"), which the model bench needs. Every bench runs on the default solver.
 
-Each figure is the time of one single-threaded ngspice run, as printed in its log by ngspice ("Total elapsed time"), or, for the offset search and the model bench, by the script (the model bench's figure adds its block runs, Icarus and the three transistor conversions). They come from the whole `.ci/run` in a fresh clone of commit 7840d86 on this 8-core machine (2026-12-23, HOME empty), with every bench at reltol 1e-4, xtrtol 7 and a 20 ns time-step cap, the ota extracted and every other block from its schematic. Eight runs or more shared the eight cores, so a figure is above the time of the same run alone (`convert` at ss_cold took 121 s alone and 174 s here; the model bench's conversions 233 s alone and 474 s to 494 s here, where they overlapped the last offset samples and the ripple runs).
+Each figure is the time of one single-threaded ngspice run, as printed in its log by ngspice ("Total elapsed time"), or, for the offset search and the model bench, by the script (the model bench's figure adds its block runs, Icarus and the three transistor conversions). They come from the whole `.ci/run` in a fresh clone of commit 481e31e on this 8-core machine (2026-12-23, HOME empty), with every bench at reltol 1e-4, xtrtol 7 and a 20 ns time-step cap, the ota, both thermometer DACs and both buffers extracted and every other block from its schematic. Eight runs or more shared the eight cores, so a figure is above the time of the same run alone.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| record (8 conversions) | 574 s | not run (tt row) | not run (tt row) |
-| ripple (3 conversions and the bank) | 750 s | 710 s | 748 s |
-| startup (two ramps, two conversions) | 262 s | 263 s | 260 s |
-| dc_pwl (3 conversions) | 251 s | 230 s | 260 s |
-| dc_linear (3 conversions) | 256 s | 216 s | 257 s |
-| convert (2 conversions) | 185 s | 174 s | 166 s |
-| power (1 conversion) | 285 s | not run (tt row) | not run (tt row) |
-| offset, each of 20 samples | 41 s to 82 s a sample, 3214 s for all 60 | | |
-| model (block runs, Icarus records, 3 transistor conversions side by side) | 545 s, 305 s wall | 524 s, 296 s wall | 527 s, 301 s wall |
-| model fault (`thermdac_top_load_unit`, the model bench on a patched copy) | 305 s, 94 s wall | 307 s, 94 s wall | 282 s, 85 s wall |
+| record (8 conversions) | 917 s | not run (tt row) | not run (tt row) |
+| ripple (3 conversions and the bank) | 984 s | 906 s | 1006 s |
+| startup (two ramps, two conversions) | 483 s | 427 s | 457 s |
+| dc_pwl (3 conversions) | 386 s | 372 s | 394 s |
+| dc_linear (3 conversions) | 383 s | 373 s | 385 s |
+| convert (2 conversions) | 289 s | 277 s | 258 s |
+| power (1 conversion) | 375 s | not run (tt row) | not run (tt row) |
+| offset, 20 samples | 1214 s (45 s to 83 s a sample) | 1354 s (56 s to 77 s) | 1466 s (62 s to 96 s) |
+| model (block runs, Icarus records, 3 transistor conversions side by side) | 643 s | 636 s | 675 s |
+| model fault (`thermdac_top_load_unit`, the model bench on a patched copy) | 454 s | 455 s | 458 s |
 | flow (no corners, one core; the 2026-12-23 run of the flow bench alone, not read from this CI run) | 294 s | | |
 
-The whole `.ci/run` took 29.2 minutes of wall time (`time`: 29 min 15 s), against the 30 minutes that the plan allows: the specification rows 1562 s and the faults 181 s in signoff's own count. A second `.ci/run` in a fresh clone of commit 87627e1, which changes only documents and `signoff/pending` after 7840d86, took 23.2 minutes (specification rows 1221 s, faults 158 s) with every figure the same; the 6-minute spread between the two is how much the wall time moves from run to run on this machine. The small benches (ota_loop, ota_step, ota_psrr, refbuf_loop, refbuf_offset, thermdac_levels) print no elapsed time; they took about 1 s to 7 s a run in the earlier runs, and the logic bench about 10 s. Added from the table, with about 150 s for the small benches, the runs took about 200 CPU minutes, over the plan's 150, of which the offset search alone is 54 minutes; on 2 cores such a run would take about 100 minutes of CI's 120. The record bench took 9.6 minutes against the plan's 15, and one conversion about 90 s in the `convert` bench at tt, against the plan's 1.5 minutes. An earlier CI run of the same benches before the two changes above (trtol 1, the model's conversions in one run) took 43.7 minutes of wall time and 266 CPU minutes; one before the model, logic and flow benches took 35.8 minutes and 208 CPU minutes, with the ripple bench at about 1000 s a corner starting after the offset samples. signoff starts the runs in the order of the specification's rows, and listing the benches longest first in `signoff/mysplin.toml` did not change that order. The extracted ota costs nothing measurable (`convert` at tt took 274 s with it and 271 s with the ota's schematic, two runs side by side).
+The whole `.ci/run` took 41.7 minutes of wall time (2499 s), over the 30 minutes that the plan allows: the specification rows of the converter 2168 s and its faults 281 s in signoff's own count, and the three drawn cells' configurations about 20 s each. The small benches (ota_loop, ota_step, ota_psrr, refbuf_loop, refbuf_offset, refbuf_step, thermdac_levels) print no elapsed time and took a few seconds a run. Added up, the runs took about 267 CPU minutes: the seven converter benches 145, the offset search 67, the model bench 33 and its fault 23. On 2 cores such a run would take about 134 minutes, over CI's 120.
 
+**Converter benches 38 % slower with the drawn reference path.** Symptom: `convert` at tt took 289 s in CI against 185 s in the CI run of commit 7840d86, and every converter bench grew by about as much. Cause: not the number of time points, which barely changed, but the cost of each one. Two `convert` runs at tt side by side, one on commit c373cb8 (thermometer DACs and buffers from their schematics, first ota layout) and one on the drawn reference path, took 215 s and 296 s for 7374 and 7405 accepted time points and 40596 and 40983 iterations. With the buffer's schematic in place of its extraction the same run took 252 s, so the extracted buffers cost about 10 % and the rest comes with the extracted DACs. Taking all 1106 coupling capacitors of each extracted DAC out of the netlist gained only 5 % (239 s against 253 s for the same deck, the two run side by side), so the wiring capacitance is not the cause, and the cause within the DACs was not found. Fix: none yet. The offset search, the largest item, is to be shortened before more cells are extracted, and `ci_time` stays in `signoff/pending`.
 
 ## Thermometer DAC layout
 
