@@ -60,13 +60,13 @@ The release of RST_N passes two flip-flops on CLK, so clock 0 of the first conve
 
 ## Offset trim
 
-The comparator's offset is trimmed from the TRIM pins, in steps of about 1 mV at x. To find the code for a part, apply x = 0 and search TRIM for the code whose output flips nearest the middle of a code, for example by a binary search on the share of codes at or above 64 over a few hundred conversions. The code is found at 1.8 V and holds across the input range. Across the supply range it moves by up to 1.7 mV at x (see the held offset below).
+The comparator's offset is trimmed from the TRIM pins, in steps of about 1 mV at x. To find the code for a part, apply x = 0 and search TRIM for the code whose output flips nearest the middle of a code, for example by a binary search on the share of codes at or above 64 over a few hundred conversions. The code is found at 1.8 V and holds across the input range. Across the supply range it moves by up to 2.0 mV at x (see the held offset below).
 
 ![Offset before and after trim](offset.png)
 
 ## Electrical characteristics
 
-Every figure is the worst over the corners tt (27 °C, 1.8 V), ss_cold (−40 °C, 1.62 V) and ff_hot (85 °C, 1.98 V), and over 20 mismatch samples where the row names them, from the sign-off run named in the last column. Extracted means that the driver's ota is simulated from its extracted layout while the other blocks are schematics with estimated wire loads.
+Every figure is the worst over the corners tt (27 °C, 1.8 V), ss_cold (−40 °C, 1.62 V) and ff_hot (85 °C, 1.98 V), and over 20 mismatch samples where the row names them, with the row of the sign-off run that holds it and the netlists that it used in the last column. Extracted means that the drawn cells (the driver's ota, both thermometer DACs and both reference buffers) are simulated from their extracted layouts, while the bias, gain network, fine arrays and comparator are schematics with estimated wire loads between the blocks.
 
 | Parameter | Conditions | Value | Limit | Row, view |
 |---|---|---|---|---|
@@ -74,33 +74,50 @@ Every figure is the worst over the corners tt (27 °C, 1.8 V), ss_cold (−40 °
 | Conversion rate | CLK 1 MHz | 62.5 kS/s | | |
 | Code error | three DC inputs, linear map | 0 LSB | ±1 LSB | dc_linear, extracted |
 | Code error | three DC inputs, map 16/24/32 | 0 LSB | ±1 LSB | dc_pwl, extracted |
-| Code error | end segments of map 8/28/56 | 0 LSB | ±1 LSB | convert, extracted |
-| DNL, linear map | ramp of about 100 hits a code | −0.08 to 0.08 LSB | ±0.5 LSB | model_dnl, model |
-| INL, linear map | same ramp, against the transfer function | −0.145 to 0.095 LSB | ±0.75 LSB | model_inl, model |
+| Code error | end segments of maps 8/48/56 and 8/16/56 | 0 LSB | ±1 LSB | convert, extracted |
+| DNL, linear map | ramp of about 100 hits a code | −0.08 to 0.09 LSB | ±0.5 LSB | model_dnl, model |
+| INL, linear map | same ramp, against the transfer function | −0.135 to 0.095 LSB | ±0.75 LSB | model_inl, model |
 | SNDR | sine filling segment 1 of map 24/32/40 | 31.7 dB | 29 dB (stretch) | model_sndr, model |
 | Model code minus transistor code | three inputs of map 8/28/56 | 0 codes | ±1 code | model_agreement, model and extracted |
-| Noise at x, rms | driver and comparator, `.noise` estimate | 0.46 to 0.58 mV | | model bench, estimate |
-| Offset at x after trim | 20 samples | −0.51 mV | ±1.5 mV | offset_trimmed, extracted |
-| Offset at x before trim | 20 samples, TRIM = 32 | −8.1 to 13.6 mV | | offset_untrimmed, extracted |
-| Offset at x = ±0.7 V | trimmed at x = 0 | −0.83 mV | ±1.5 mV | offset_ends, extracted |
-| Offset at 1.62 V and 1.98 V | trimmed at 1.8 V | 1.73 mV (not met) | ±1.5 mV | offset_held, extracted |
+| Noise at x, rms | driver and comparator, `.noise` estimate | 0.46 to 0.59 mV | | model bench, estimate |
+| Offset at x after trim | 20 samples | −0.53 mV | ±1.5 mV | offset_trimmed, extracted |
+| Offset at x before trim | 20 samples, TRIM = 32 | −8.4 to 9.1 mV | | offset_untrimmed, extracted |
+| Offset at x = ±0.7 V | trimmed at x = 0 | 0.95 mV | ±1.5 mV | offset_ends, extracted |
+| Offset at 1.62 V and 1.98 V | trimmed at 1.8 V | 1.96 mV (not met) | ±1.5 mV | offset_held, extracted |
 | Trim step at x | | 0.88 to 1.01 mV | 1.6 mV | offset_trim_step, extracted |
-| Code shift under supply ripple | 63 to 85 mVpp, 1 ns edges | 0 LSB | ±1 LSB | ripple_code_shift, extracted |
-| Driver settling | 1.6 V step to 1 mV | 650 ns | 1000 ns | ota_settling, extracted |
-| Driver phase margin | differential, common mode | 69.2°, 63.7° | 60°, 55° | ota_pm_diff, ota_pm_cm, extracted |
-| Driver PSRR | 100 kHz, 20 samples | 61.3 dB | 50 dB | ota_psrr, extracted |
-| Driver PSRR | 1 MHz, 20 samples | 42.4 dB (not met) | 50 dB (stretch) | ota_psrr_1meg, extracted |
+| Code shift under supply ripple | 61 to 83 mVpp, 1 ns edges | 0 LSB | ±1 LSB | ripple_code_shift, extracted |
+| Driver settling | 1.6 V step to 1 mV | 651 ns | 1000 ns | ota_settling, extracted |
+| Driver phase margin | differential, common mode | 68.9°, 63.4° | 60°, 55° | ota_pm_diff, ota_pm_cm, extracted |
+| Driver PSRR | 100 kHz, 20 samples | 65.3 dB | 50 dB | ota_psrr, extracted |
+| Driver PSRR | 1 MHz, 20 samples | 46.8 dB (not met) | 50 dB (stretch) | ota_psrr_1meg, extracted |
+| Reference buffer phase margin | with the P array and the DAC guard | 69.5° | 60° | refbuf_pm, extracted |
+| Reference buffer open-loop gain | | 77.3 dB | 66 dB | refbuf_gain, extracted |
+| Buffer L minus H offset, sigma | 0.6 V to 1.2 V, at 1.62 V to 1.98 V, 20 samples | 0.567 mV | 0.8 mV | refbuf_mismatch_*, extracted |
+| Bus settling to 0.5 mV | every trial, 40-unit DAC steps included | 1265 ns (not met) | 400 ns | refbuf_settling, extracted |
+| Bus error at each strobe | | 0.18 mV | ±0.5 mV | refbuf_strobe_error, extracted |
+| Thermometer DAC top parasitic | buffer input included | 0.204 % | 0.25 % | thermdac_parasitic, extracted |
+| Thermometer DAC level error | codes 8, 32 and 56 | 0.049 unit | 0.1 unit | thermdac_breakpoint, extracted |
 | Clocks to the first VALID | after a slow supply ramp, from clock 0 | 15 | 16 | conversion_clocks, extracted |
-| Total power | tt, references and the routed controller included | 202 µW | 350 µW | power, extracted |
+| Total power | tt, references and the routed controller included | 218 µW | 350 µW | power, extracted |
 | Controller power | tt, routed netlist, input activity 0.1 | 11.3 µW | | flow bench |
 | Controller timing | slow and fast Liberty, 5 % derate | setup slack 296.7 ns, hold slack 0.099 ns | ≥ 0 | flow_setup, flow_hold |
 
-The figures come from the whole sign-off run of CI in a fresh clone of commit 7840d86 on 2026-12-23 (`.ci/run`), the model figures from its model bench and the controller figures from its flow bench. The plots are made by `python3 -m mysplin.plots` from that run (remade from it, they match the committed files byte for byte): the transfer function and the linearity from the model bench at tt, the loop gain from the CI run's `ota_loop` bench, and the offsets from its `offset` bench. The driver's loop gain at the three corners is below.
+The figures come from the whole sign-off run of CI in a fresh clone of commit 481e31e on 2026-12-23 (`.ci/run`), the model figures from its model bench and the controller figures from its flow bench. The plots are made by `python3 -m mysplin.plots` from that run: the transfer function and the linearity from the model bench at tt, the loop gain from the CI run's `ota_loop` bench, and the offsets from its `offset` bench. The driver's loop gain at the three corners is below.
 
 ![Driver loop gain](loop_gain.png)
 
 ## Layout
 
-The driver's ota is drawn (93.72 µm × 110.56 µm, 10394 µm²), with a common-centroid input pair and its dummies. The other blocks are not drawn yet.
+Three cells are drawn, each by a short Magic script with the matching that it needs, and each passes DRC in KLayout's deck and Magic's full rules and matches its schematic in LVS. The rest of the core is not drawn yet.
+
+| Cell | Size | Area | Matching |
+|---|---|---|---|
+| ota (driver core) | 105.40 µm × 110.56 µm | 11674 µm² | Input pair in common centroid over two rows with dummies, loads and CMFB diodes in one common centroid, the two sides mirrored about one axis |
+| thermdac (placed twice) | 155.60 µm × 162.20 µm | 25238 µm² | 64 units in an 8 × 8 array in a ring of 36 dummies, switched in a centre-symmetric order, dummies and a guard between the plates driven by the buffer's output |
+| refbuf (placed twice) | 130.47 µm × 204.03 µm | 26620 µm² | Input pair ABBA over two rows in a p-well on its tail, fold sources and degeneration resistors interleaved, the input wiring guarded by the tail and the output |
 
 ![Ota layout](ota_layout.png)
+
+![Thermometer DAC layout](thermdac_layout.png)
+
+![Reference buffer layout](refbuf_layout.png)
