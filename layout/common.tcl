@@ -183,15 +183,7 @@ proc centroid {pattern} {
     global placement
     set names [array names placement $pattern]
     if {[llength $names] == 0} { error "centroid: no device matches $pattern" }
-    set sx 0.0
-    set sy 0.0
-    foreach name $names {
-        lassign $placement($name) x y
-        set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $y}]
-    }
-    set count [llength $names]
-    return [list [expr {$sx / $count}] [expr {$sy / $count}] $count]
+    return [centroid_of $names]
 }
 
 # Stop unless every group of a matched set shares one centroid within 1 nm
@@ -305,4 +297,29 @@ proc check_named_centroids {set_name groups} {
     set labels {}
     foreach {label names} $groups { lappend labels $label }
     puts [format "centroids of %s: (%.3f, %.3f) um for %s" $set_name $x0 $y0 [join $labels ", "]]
+}
+
+# Extract a flat copy of a cell once and stop unless it holds 1 to ceiling devices
+proc check_device_count {cell ceiling out} {
+    set root [pwd]
+    set extract_dir [file join $root [file dirname $out] ${cell}_extract]
+    file mkdir $extract_dir
+    flatten ${cell}_flat
+    load ${cell}_flat
+    cd $extract_dir
+    extract all
+    ext2spice lvs
+    ext2spice
+    cd $root
+    set spice [open [file join $extract_dir ${cell}_flat.spice]]
+    set devices 0
+    foreach line [split [read $spice] \n] {
+        if {[regexp {^[Xx]} $line]} { incr devices }
+    }
+    close $spice
+    puts "extracted devices: $devices, ceiling $ceiling"
+    if {$devices == 0 || $devices > $ceiling} {
+        error "extracted device count $devices is outside 1 to $ceiling"
+    }
+    load $cell
 }

@@ -312,29 +312,9 @@ check_centroids "degeneration resistors" RS1_* RS2_*
 check_mirror "mirror pair" 50.595 MN6 MN7
 check_mirror "cascodes" 50.645 MP5 MP6
 
-# Extract a flat copy once and hold its device count under the ceiling
-set root [pwd]
-set extract_dir [file join $root [file dirname $out] refbuf_extract]
-file mkdir $extract_dir
-flatten refbuf_flat
-load refbuf_flat
-cd $extract_dir
-extract all
-ext2spice lvs
-ext2spice
-cd $root
-set spice [open [file join $extract_dir refbuf_flat.spice]]
-set devices 0
-foreach line [split [read $spice] \n] {
-    if {[regexp {^[Xx]} $line]} { incr devices }
-}
-close $spice
-puts "extracted devices: $devices, ceiling $device_ceiling"
-if {$devices == 0 || $devices > $device_ceiling} {
-    error "extracted device count $devices is outside 1 to $device_ceiling"
-}
+# Hold the extracted device count under the ceiling
+check_device_count refbuf $device_ceiling $out
 
 # Write the layout
-load refbuf
 write_cell refbuf $out
 quit -noprompt

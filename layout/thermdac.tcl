@@ -303,29 +303,9 @@ proc units {count} {
 check_named_centroids "thermometer" [list \
     "all units" [units 64] "code 8" [units 8] "code 32" [units 32] "code 56" [units 56]]
 
-# Extract a flat copy once and hold its device count under the ceiling
-set root [pwd]
-set extract_dir [file join $root [file dirname $out] thermdac_extract]
-file mkdir $extract_dir
-flatten thermdac_flat
-load thermdac_flat
-cd $extract_dir
-extract all
-ext2spice lvs
-ext2spice
-cd $root
-set spice [open [file join $extract_dir thermdac_flat.spice]]
-set devices 0
-foreach line [split [read $spice] \n] {
-    if {[regexp {^[Xx]} $line]} { incr devices }
-}
-close $spice
-puts "extracted devices: $devices, ceiling $device_ceiling"
-if {$devices == 0 || $devices > $device_ceiling} {
-    error "extracted device count $devices is outside 1 to $device_ceiling"
-}
+# Hold the extracted device count under the ceiling
+check_device_count thermdac $device_ceiling $out
 
 # Write the layout
-load thermdac
 write_cell thermdac $out
 quit -noprompt
