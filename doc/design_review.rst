@@ -323,3 +323,15 @@ from the same review of the controller's benches and the model.
        with their best figures and the analysis in the design notes.
      - ``refbuf_step_settling`` and ``refbuf_settling``, both listed in
        ``signoff/pending``.
+   * - W3
+     - The buffer's drawn gate wiring (poly heads, straps between the ABBA
+       rows, a metal1 link) adds about 12 fF to the thermometer top, which
+       would put it at 0.275 % to 0.30 %.
+     - Serious
+     - The input pair sits in a p-well on its own tail, IN runs at minimum
+       width between the TAIL and OUT tracks to the cell's edge, and the
+       pair's contacts cover only the middle of each strip. Of the 23.9 fF
+       extracted on IN, 21.4 fF goes to TAIL and OUT, which follow TOP.
+     - ``thermdac_parasitic`` on the extracted DAC and buffer at every
+       corner (0.204 % worst) and at the crossings; the hand estimate at
+       ss_rc_low (0.254 % to 0.266 %) is listed in ``signoff/pending``.
