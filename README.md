@@ -15,7 +15,7 @@ controller --> sky130_fd_sc_hd drivers --> every switch <-----------------------
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of CI (`.ci/run` in a fresh clone of commit 481e31e, 2026-12-23; the commits after it change only documents and `signoff/pending`). Worst means the worst value over the corners tt, ss_cold and ff_hot, and over 20 fixed-seed mismatch samples where a row has them. Three cells are drawn, and every bench that holds them simulates their extracted layouts with wire capacitance: the ota core (`layout/ota.tcl`, 105.40 um by 110.56 um, 11674 um^2), the thermometer DAC (`layout/thermdac.tcl`, 155.60 um by 162.20 um, 25238 um^2, placed twice) and the reference buffer (`layout/refbuf.tcl`, 130.47 um by 204.03 um, 26620 um^2, placed twice). The bias, gain network, fine arrays and comparator are simulated from their schematic netlists, with estimated loads on the wires between blocks. Note that signoff prints "met on the schematic" for every row of `signoff/mysplin.toml`, because some of its blocks are schematics, so the View column says which netlists a row used. The model rows come from the same CI run, and the model's parameters from its block runs of the same netlists at each corner.
+Every figure below comes from the whole `signoff run` of CI (`.ci/run` in a fresh clone of commit 481e31e, 2026-12-23, and again of commit 7a2bd73, which gave every figure the same; the commits after 481e31e change only documents, `signoff/pending`, one row's description and the layout scripts' shared helpers, which write the same GDS). Worst means the worst value over the corners tt, ss_cold and ff_hot, and over 20 fixed-seed mismatch samples where a row has them. Three cells are drawn, and every bench that holds them simulates their extracted layouts with wire capacitance: the ota core (`layout/ota.tcl`, 105.40 um by 110.56 um, 11674 um^2), the thermometer DAC (`layout/thermdac.tcl`, 155.60 um by 162.20 um, 25238 um^2, placed twice) and the reference buffer (`layout/refbuf.tcl`, 130.47 um by 204.03 um, 26620 um^2, placed twice). The bias, gain network, fine arrays and comparator are simulated from their schematic netlists, with estimated loads on the wires between blocks. Note that signoff prints "met on the schematic" for every row of `signoff/mysplin.toml`, because some of its blocks are schematics, so the View column says which netlists a row used. The model rows come from the same CI run, and the model's parameters from its block runs of the same netlists at each corner.
 
 | Figure | Worst | Limit | Bench | Corners | View |
 |---|---|---|---|---|---|

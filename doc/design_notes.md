@@ -309,7 +309,7 @@ Each figure is the time of one single-threaded ngspice run, as printed in its lo
 | model fault (`thermdac_top_load_unit`, the model bench on a patched copy) | 454 s | 455 s | 458 s |
 | flow (no corners, one core; the 2026-12-23 run of the flow bench alone, not read from this CI run) | 294 s | | |
 
-The whole `.ci/run` took 41.7 minutes of wall time (2499 s), over the 30 minutes that the plan allows: the specification rows of the converter 2168 s and its faults 281 s in signoff's own count, and the three drawn cells' configurations about 20 s each. The small benches (ota_loop, ota_step, ota_psrr, refbuf_loop, refbuf_offset, refbuf_step, thermdac_levels) print no elapsed time and took a few seconds a run. Added up, the runs took about 267 CPU minutes: the seven converter benches 145, the offset search 67, the model bench 33 and its fault 23. On 2 cores such a run would take about 134 minutes, over CI's 120.
+The whole `.ci/run` took 41.7 minutes of wall time (2499 s), over the 30 minutes that the plan allows: the specification rows of the converter 2168 s and its faults 281 s in signoff's own count, and the three drawn cells' configurations about 20 s each. A second `.ci/run` in a fresh clone of commit 7a2bd73 (the same netlists and GDS) took 39.4 minutes (2362 s; specification rows 2018 s, faults 310 s) with every figure the same. The small benches (ota_loop, ota_step, ota_psrr, refbuf_loop, refbuf_offset, refbuf_step, thermdac_levels) print no elapsed time and took a few seconds a run. Added up, the runs took about 267 CPU minutes: the seven converter benches 145, the offset search 67, the model bench 33 and its fault 23. On 2 cores such a run would take about 134 minutes, over CI's 120.
 
 **Converter benches 38 % slower with the drawn reference path.** Symptom: `convert` at tt took 289 s in CI against 185 s in the CI run of commit 7840d86, and every converter bench grew by about as much. Cause: not the number of time points, which barely changed, but the cost of each one. Two `convert` runs at tt side by side, one on commit c373cb8 (thermometer DACs and buffers from their schematics, first ota layout) and one on the drawn reference path, took 215 s and 296 s for 7374 and 7405 accepted time points and 40596 and 40983 iterations. With the buffer's schematic in place of its extraction the same run took 252 s, so the extracted buffers cost about 10 % and the rest comes with the extracted DACs. Taking all 1106 coupling capacitors of each extracted DAC out of the netlist gained only 5 % (239 s against 253 s for the same deck, the two run side by side), so the wiring capacitance is not the cause, and the cause within the DACs was not found. Fix: none yet. The offset search, the largest item, is to be shortened before more cells are extracted, and `ci_time` stays in `signoff/pending`.
 
