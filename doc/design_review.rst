@@ -335,3 +335,10 @@ from the same review of the controller's benches and the model.
      - ``thermdac_parasitic`` on the extracted DAC and buffer at every
        corner (0.204 % worst) and at the crossings; the hand estimate at
        ss_rc_low (0.254 % to 0.266 %) is listed in ``signoff/pending``.
+   * - D1
+     - The datasheet put sampling at the falling edge of clock 4 and named no
+       wait or reset after power-up.
+     - Moderate
+     - Rising edge stated. RST_N held low through power-up, released 50 us
+       later.
+     - Datasheet text.

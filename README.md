@@ -151,7 +151,7 @@ The noise figures are estimates from `.noise`, printed at x as `noise_driver_x_m
 | VINP, VINN | analog in | Input, 0.5 V to 1.3 V each around VCM |
 | VREFP, VREFN, VCM | analog in | Bench references of 1.3 V, 0.5 V and 0.9 V |
 | CLK | in | 1 MHz conversion clock |
-| RST_N | in | Active-low reset, asserted asynchronously and released through two flip-flops on CLK, so the first VALID comes on the 17th rising CLK edge after the release |
+| RST_N | in | Active-low reset, asserted asynchronously and released through two flip-flops on CLK, so the first VALID comes on the 17th rising CLK edge after the release. Hold it low through power-up (see the datasheet) |
 | BP1_5..0, BP2_5..0, BP3_5..0 | in | Breakpoints, read at the start of each conversion |
 | TRIM5..0 | in | Comparator trim, offset binary (32 adds nothing), static |
 | CODE6..0 | out | Segment and fine word, held until the next result |

@@ -43,13 +43,13 @@ The breakpoints are read at clock 0 of each conversion, so a new map takes effec
 
 ## Conversion timing
 
-A conversion takes 16 clocks of CLK, with actions on rising edges and comparator decisions on falling edges. The input is tracked from clock 0 to the falling edge of clock 4, which is the sampling instant. CODE is registered and VALID goes high for one clock at clock 14, and clock 0 of the next conversion follows clock 15, so at 1 MHz you get one code every 16 µs (62.5 kS/s).
+A conversion takes 16 clocks of CLK, with actions on rising edges and comparator decisions on falling edges. The input is sampled at the rising edge of clock 4, when the array tops open. The inputs are released at its falling edge. CODE is registered and VALID goes high for one clock at clock 14, and clock 0 of the next conversion follows clock 15, so at 1 MHz you get one code every 16 µs (62.5 kS/s).
 
 | Clock | Action |
 |---|---|
 | 0 | Track starts, breakpoints read, array tops reset to VCM |
 | 1 to 3 | Thermometer tops released, DAC L set to B2, tracking continues |
-| 4 | Array tops open; the inputs open at the falling edge (sampling instant) |
+| 4 | Array tops open (sampling instant), and the inputs open at the falling edge |
 | 5 to 7 | Two coarse decisions choose the segment |
 | 8 | The segment's ends are set on DAC L and DAC H |
 | 9 to 13 | Five fine decisions |
@@ -57,6 +57,8 @@ A conversion takes 16 clocks of CLK, with actions on rising edges and comparator
 | 15 | Idle |
 
 The release of RST_N passes two flip-flops on CLK, so clock 0 of the first conversion is the third rising edge after the release, and its VALID comes on the 17th. A release close to a rising edge therefore never starts the sequence part-way. Asserting RST_N at any time returns every switch to tracking at once and clears VALID and CODE.
+
+Hold RST_N low while VDD comes up, and release it at least 50 µs after VDD is within its range, as the start-up testbench does. A conversion that starts a few microseconds after a fast supply ramp is wrong by a few codes, because the reference buffers' bias is still settling. The macro has no power-on reset, so assert RST_N again after any loss of VDD.
 
 ## Offset trim
 
