@@ -313,6 +313,21 @@ The whole `.ci/run` took 41.7 minutes of wall time (2499 s), over the 30 minutes
 
 **Converter benches 38 % slower with the drawn reference path.** Symptom: `convert` at tt took 289 s in CI against 185 s in the CI run of commit 7840d86, and every converter bench grew by about as much. Cause: not the number of time points, which barely changed, but the cost of each one. Two `convert` runs at tt side by side, one on commit c373cb8 (thermometer DACs and buffers from their schematics, first ota layout) and one on the drawn reference path, took 215 s and 296 s for 7374 and 7405 accepted time points and 40596 and 40983 iterations. With the buffer's schematic in place of its extraction the same run took 252 s, so the extracted buffers cost about 10 % and the rest comes with the extracted DACs. Taking all 1106 coupling capacitors of each extracted DAC out of the netlist gained only 5 % (239 s against 253 s for the same deck, the two run side by side), so the wiring capacitance is not the cause, and the cause within the DACs was not found. Fix: none yet. The offset search, the largest item, is to be shortened before more cells are extracted, and `ci_time` stays in `signoff/pending`.
 
+**Benches timed out on a slower machine.** Symptom: the whole `.ci/run` in a fresh clone of commit f9a1ed5 (2026-12-24, HOME empty, the same netlists as 7a2bd73) ended in SIGNOFF FAIL after 95.7 minutes of wall time and 650 CPU minutes. `record` at tt passed its 30-minute time-out, `startup` its 20 minutes at every corner and `power` its 10 minutes, so those rows had no value, while every other row gave the same figure as before. Cause: the machine, an 8-core AMD EPYC of family 23 under KVM with 8 MiB of shared L3 cache. Each converter run, with seven others beside it, took 1.7 to 2.7 times as long as on the earlier machine (`convert` 702 s against 289 s at tt). Alone, the `startup` deck of that run at tt took 529 s (ngspice's elapsed time, run by hand outside signoff), against 483 s in CI on the earlier machine, so running side by side costs more here. `ripple` at ff_hot took 1751 s, 97 % of its 30 minutes, and `flow` 926 s, 77 % of its 20. Fix: every converter bench, `flow`, `offset` and `model` has a time-out of at least twice its longest run on this machine, or of twice an estimate of 2.5 times the earlier run where the bench was cut off. The time-outs catch a hung run. They judge nothing. The runs themselves are as slow as before, and `ci_time` stays in `signoff/pending`.
+
+| Bench, run of f9a1ed5 | tt | ss_cold | ff_hot | time-out |
+|---|---|---|---|---|
+| ripple | 1706 s | 1603 s | 1751 s | 60 min |
+| dc_pwl | 1014 s | 988 s | 1082 s | 40 min |
+| dc_linear | 1015 s | 974 s | 1050 s | 40 min |
+| convert | 702 s | 689 s | 723 s | 30 min |
+| record | cut off at 30 min | not run (tt row) | not run (tt row) | 80 min |
+| startup | cut off at 20 min | cut off at 20 min | cut off at 20 min | 50 min |
+| power | cut off at 10 min | not run (tt row) | not run (tt row) | 40 min |
+| offset, 20 samples (CPU time) | 4635 s (142 s to 277 s a sample) | 4350 s | 3865 s | 15 min a sample |
+| model (CPU time) | 1294 s (718 s of wall time) | 1281 s | 1277 s | 45 min |
+| flow (wall time, no corners) | 926 s | | | 40 min |
+
 ## Thermometer DAC layout
 
 The thermometer DAC is drawn by `layout/thermdac.tcl`. Its 64 units of cap_mim_m3_1, 12 um by 12 um, sit on a grid of 13.6 um by 13.8 um sites inside a ring of 36 dummies. The pitch is set by capm.11 (1.34 um from a plate to any other metal3), and the rows are 0.2 um further apart because each unit's via tab runs along one edge of its bottom plate. The plates are painted by the script itself (metal3, capm and the capm contact to metal4), since the kit's generator puts a bottom-plate contact in metal4 beside every top plate. Units 2j and 2j+1 are mirrored through the array's centre, taken ring by ring from the inside out. The script checks that the units of codes 8, 32 and 56 have the whole array's centroid and stops with "centroid check failed" otherwise. It also extracts a flat copy and stops when the device count passes its ceiling of 240.
